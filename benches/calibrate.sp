@@ -1,0 +1,165 @@
+comparator wake trim and trip point testbench
+* ------------------------------------------------------------------
+* calibrate.sp  controller's trim search, then the trip point probed
+* ------------------------------------------------------------------
+
+* One transient a mismatch sample. The controller wakes from rst_n
+* with pd low and runs its trim search on the comparator with both
+* inputs at vcm through the DAC's impedance. Once cal_done is up, the
+* bench takes the strobe and finds the trip point by successive
+* approximation, first at the code the search reached, then at the
+* mid code 32. The post script reads the record.
+
+.model cisar_controller d_cosim simulation="$ROOT/build/cosim/cisar_cosim.so"
+
+.param period = 62.5n
+.param edge   = 1n
+.param trelease = 100n
+* The search ends 1.9 us after release; the post script checks that
+* cal_done is up before probe 1.
+.param tprobe1  = 2125n
+.param tprobe2  = {tprobe1 + 12 * period}
+.param tstop    = {tprobe2 + 12 * period}
+
+* ------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------
+
+vvdda     vdda_src  0  {vdd}
+rvdda     vdda_src  vdda  1
+rvss      vss      0  1   $ supply return, as in the converter bench
+vhigh     high     0  {vdd}
+vlevel    level    0  {vddd}   $ the controller's logic level, read by .control
+
+* ------------------------------------------------------------------
+* Controller pins
+* ------------------------------------------------------------------
+
+vclk      clk_src  0  pulse(0 {vddd} 0 {edge} {edge} {period/2 - edge} {period})
+rclk      clk_src  clk  100
+vrst      rst_src  0  pwl(0 0 {trelease} 0 {trelease + edge} {vddd})
+rrst      rst_src  rst_n  100
+rpd       vss      pd  100
+
+* ------------------------------------------------------------------
+* Controller, as in the top level
+* ------------------------------------------------------------------
+
+aread_pins  [clk rst_n pd]  [clk_d rst_n_d pd_d]  cisar_pin_in
+aread_comp  [outp]          [comp_d]              cisar_comp_in
+.model cisar_pin_in  adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
+.model cisar_comp_in adc_bridge in_low={vdd/2}  in_high={vdd/2}  rise_delay=10p fall_delay=10p
+
+actrl  [clk_d rst_n_d pd_d comp_d]
++ [set8_d set7_d set6_d set5_d set4_d set3_d set2_d set1_d set0_d dir8_d dir7_d dir6_d dir5_d dir4_d dir3_d dir2_d dir1_d dir0_d track_d reset_d
++  strobe_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d cal_done_d]
++ cisar_controller
+
+.model cisar_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
++ t_rise=0.2n t_fall=0.2n input_load=1f
+adrive  [strobe_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_done_d]
++ [strobe_v cal_v trim5_v trim4_v trim3_v trim2_v trim1_v trim0_v cal_done]  cisar_out
+
+* ------------------------------------------------------------------
+* Probe phases
+* ------------------------------------------------------------------
+
+* probe is 1 through the first probe, 2 through the second. From the
+* first probe on, the bench strobes every cycle, from 15 ns to 46 ns of
+* it, so that no strobe ends on a change of phase; in the second the
+* trim bits are held at code 32.
+vprobe    probe    0  pwl(0 0 {tprobe1} 0 {tprobe1 + 0.1n} 1 {tprobe2} 1 {tprobe2 + 0.1n} 2)
+vbench_strobe bench_strobe 0 pulse(0 {vddd} {tprobe1 + 15n} 0.2n 0.2n {period/2 - 0.2n} {period})
+
+bstrobe_in strobe_in 0 v = v(probe) > 0.5 ? v(bench_strobe) : v(strobe_v)
+btrim5_in  trim5_in  0 v = v(probe) > 1.5 ? {vddd} : v(trim5_v)
+btrim4_in  trim4_in  0 v = v(probe) > 1.5 ? 0 : v(trim4_v)
+btrim3_in  trim3_in  0 v = v(probe) > 1.5 ? 0 : v(trim3_v)
+btrim2_in  trim2_in  0 v = v(probe) > 1.5 ? 0 : v(trim2_v)
+btrim1_in  trim1_in  0 v = v(probe) > 1.5 ? 0 : v(trim1_v)
+btrim0_in  trim0_in  0 v = v(probe) > 1.5 ? 0 : v(trim0_v)
+
+* ------------------------------------------------------------------
+* Drivers on vdda, as in the top level
+* ------------------------------------------------------------------
+
+xbuf_strobe strobe_in strobe  strobe_b vdda vss ctrl_buffer
+xbuf_cal    cal_v     cal     cal_b    vdda vss ctrl_buffer
+xbuf_trim5  trim5_in  trim_a5 trim_b5  vdda vss ctrl_buffer
+xbuf_trim4  trim4_in  trim_a4 trim_b4  vdda vss ctrl_buffer
+xbuf_trim3  trim3_in  trim_a3 trim_b3  vdda vss ctrl_buffer
+xbuf_trim2  trim2_in  trim_a2 trim_b2  vdda vss ctrl_buffer
+xbuf_trim1  trim1_in  trim_a1 trim_b1  vdda vss ctrl_buffer
+xbuf_trim0  trim0_in  trim_a0 trim_b0  vdda vss ctrl_buffer
+cstrobe   strobe   vss  5f   $ route estimate, as in the top level
+ccal      cal      vss  3f   $ route estimate, as in the top level
+ctrim5    trim_a5  vss  3f   $ route estimate, as in the top level
+ctrim4    trim_a4  vss  3f   $ route estimate, as in the top level
+ctrim3    trim_a3  vss  3f   $ route estimate, as in the top level
+ctrim2    trim_a2  vss  3f   $ route estimate, as in the top level
+ctrim1    trim_a1  vss  3f   $ route estimate, as in the top level
+ctrim0    trim_a0  vss  3f   $ route estimate, as in the top level
+
+* ------------------------------------------------------------------
+* Successive approximation of the trip point
+* ------------------------------------------------------------------
+
+* acc holds the differential input: zero through the search. In a
+* probe, a 1 ns window 2 ns after the fall of strobe j moves acc by
+* 32 mV / 2^j, down when outp is high and up when it is low; acc is
+* cleared at the start of each probe.
+bstep     step     0  v = v(probe) > 0.5 ?
++   0.032 * pow(0.5, floor((time - {tprobe1} - 12 * {period} * floor((time - {tprobe1}) / (12 * {period}))) / {period})) : 0
+vwindow   window   0  pulse(0 1 {tprobe1 + 48.45n} 0.1n 0.1n 0.9n {period})
+vclear    clear    0  pulse(0 1 {tprobe1 + 2n} 0.1n 0.1n 10n {12 * period})
+cacc      acc      0  1n
+racc      acc      0  1e12   $ DC path only: a time constant of 1000 s
+bmove     0        acc  i = 1n / 1n * v(window) * v(step) * (1 - 2 * u(v(outp) - 0.5 * v(high)))
+bclear    acc      0    i = 1n / 0.1n * v(clear) * v(acc)
+
+* inputs at vcm +- acc / 2 through the DAC's impedance
+bsourcep  sourcep  0  v = {vref / 2} + 0.5 * v(acc)
+bsourcen  sourcen  0  v = {vref / 2} - 0.5 * v(acc)
+rsourcep  sourcep  inp  100
+rsourcen  sourcen  inn  100
+cdacp     inp      0  1.3p
+cdacn     inn      0  1.3p
+
+* ------------------------------------------------------------------
+* Comparator
+* ------------------------------------------------------------------
+
+xcompare  inp inn strobe cal outp outn trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 vss vdda vss comparator
+cloadp    outp     0  20f   $ adc_bridge and route estimate
+cloadn    outn     0  5f    $ route estimate
+
+.control
+set num_threads=1
+save v(acc) v(outp) v(strobe) v(probe) v(cal_done) v(vdda) v(level)
++ v(trim5_v) v(trim4_v) v(trim3_v) v(trim2_v) v(trim1_v) v(trim0_v)
+* tstop, which .control can't read as a parameter
+tran 0.1n 3625n
+
+* The record goes out on a 0.1 ns grid for the measurement script. The
+* trim code is read from the controller's outputs, at vddd.
+let half = v(level) / 2
+let trim_code = (v(trim5_v) gt half) * 32 + (v(trim4_v) gt half) * 16
++ + (v(trim3_v) gt half) * 8 + (v(trim2_v) gt half) * 4 + (v(trim1_v) gt half) * 2
++ + (v(trim0_v) gt half)
+let input = v(acc)
+let outp = v(outp)
+let strobe = v(strobe)
+let probe = v(probe)
+let cal_done = v(cal_done) / v(level)
+let supply = v(vdda)
+linearize input outp strobe probe cal_done supply trim_code
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata calibrate.dat input outp strobe probe cal_done supply trim_code
+
+* CPU seconds of the analyses, for the CI log
+rusage time
+.endc
+
+.end

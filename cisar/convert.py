@@ -1,0 +1,132 @@
+# ------------------------------------------------------------------
+# convert.py  figures of the whole-converter testbench
+# ------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cisar.dc import dc_errors, ideal_code
+from cisar.waveform import RecordError, crossings, read_table, value_at
+
+COLUMNS = [
+    "clock", "power_down", "reset_n", "vddd_pin", "vdda_source", "vref_source",
+    "track", "strobe", "outp", "outn", "valid", "cal_done", "code", "trim_code",
+    "vdiff", "residue", "supply_current", "reference_current",
+]
+
+CONVERSIONS = 5
+NOMINAL = [64, 288, 512, 736, 960]   # the codes whose centres the bench applies
+SETTLE = 20e-9      # data and trim are read this long after their strobe
+RAIL = 0.1          # a decided output is within 10 % of vdda of its rail
+
+
+def decided(outp, outn, vdda):
+    """True where the two comparator outputs sit at opposite rails."""
+    high_p = outp > (1 - RAIL) * vdda
+    low_p = outp < RAIL * vdda
+    high_n = outn > (1 - RAIL) * vdda
+    low_n = outn < RAIL * vdda
+    return (high_p & low_n) | (low_p & high_n)
+
+
+def analyse(record, vref):
+    time = record["time"]
+    half_vddd = float(np.median(record["vddd_pin"])) / 2
+    vdda = float(np.median(record["vdda_source"]))
+    lsb = 2 * vref / 1024
+
+    def rises(name, level):
+        return crossings(time, record[name], level, rising=True)
+
+    def falls(name, level):
+        return crossings(time, record[name], level, rising=False)
+
+    pd_release = falls("power_down", half_vddd)
+    reset_release = rises("reset_n", half_vddd)
+    valid = rises("valid", half_vddd)
+    cal_done = rises("cal_done", half_vddd)
+    track_end = falls("track", vdda / 2)
+    if pd_release.size == 0:
+        raise RecordError("pd never falls, so the macro never wakes")
+    if reset_release.size == 0:
+        raise RecordError("rst_n is never released")
+    awake = max(pd_release[0], reset_release[0])
+
+    figures = {}
+
+    # valid while cal_done is low, including a cut conversion
+    done_at_valid = value_at(time, record["cal_done"], valid)
+    figures["valid_before_cal"] = int(np.sum(done_at_valid < half_vddd))
+
+    # five DC conversions after the wake from power-down
+    first = valid[valid > awake]
+    if first.size < CONVERSIONS:
+        raise RecordError(f"{first.size} valid codes after the wake, {CONVERSIONS} expected")
+    first = first[:CONVERSIONS]
+
+    codes = np.round(value_at(time, record["code"], first + SETTLE))
+    held = np.array([track_end[track_end < instant][-1] for instant in first])
+    vdiff = value_at(time, record["vdiff"], held)
+    errors = dc_errors(vdiff, codes, lsb)
+
+    # named after the planned code nearest to each held input
+    for held_code, code, error in zip(ideal_code(vdiff, lsb), codes, errors["error_lsb"]):
+        nominal = NOMINAL[int(np.argmin(np.abs(np.array(NOMINAL) - held_code)))]
+        figures[f"code_{nominal}"] = int(code)
+        figures[f"error_lsb_{nominal}"] = float(error)
+    figures["fit_error_lsb"] = errors["fit_error_lsb"]
+    figures["midscale_error_lsb"] = errors["midscale_lsb"]
+    figures["gain_error_pct"] = errors["gain_pct"]
+    figures["worst_error_fs_pct"] = errors["worst_fs_pct"]
+    figures["wake_to_code_us"] = float((first[0] - pd_release[0]) * 1e6)
+
+    trim_ready = cal_done[cal_done > awake]
+    if trim_ready.size == 0:
+        raise RecordError("cal_done never rises after the wake")
+    figures["trim_code"] = int(round(value_at(time, record["trim_code"], trim_ready[0] + SETTLE)))
+
+    # supply and reference power over four whole conversions
+    window = (time >= first[0]) & (time < first[4])
+    figures["analog_power_uw"] = float(
+        np.mean(record["supply_current"][window] * record["vdda_source"][window]) * 1e6
+    )
+    figures["ref_power_uw"] = float(
+        np.mean(record["reference_current"][window] * record["vref_source"][window]) * 1e6
+    )
+
+    # comparator state at each clock edge that ends a strobe
+    edges = rises("clock", half_vddd)
+    strobed = value_at(time, record["strobe"], edges - 2e-9) > vdda / 2
+    edges = edges[strobed]
+    if edges.size == 0:
+        raise RecordError("no strobe found in the record")
+    settled = decided(value_at(time, record["outp"], edges), value_at(time, record["outn"], edges), vdda)
+    figures["decisions"] = int(edges.size)
+    figures["undecided"] = int(np.sum(~settled))
+
+    return figures
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vref = float(os.environ["SIGNOFF_VREF"])
+    except KeyError as name:
+        print(f"convert: {name} is not set, run through signoff", file=sys.stderr)
+        return 1
+    try:
+        record = read_table(folder / "convert.dat", COLUMNS)
+        figures = analyse(record, vref)
+    except (RecordError, ValueError) as problem:
+        print(f"convert: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,172 @@
+=============================
+cisar design review findings
+=============================
+
+1. Findings of the architecture review
+======================================
+
+Before design work, concrete cases were worked through the plan at its
+limits and against its budgets. Each finding is listed with its failing case,
+its severity, the fix taken in the plan and the test or run that covers
+it. Figures are from the schematic, printed by the benches named here
+in a run of ``signoff run signoff/cisar.toml``. Where the test belongs
+to later work, it says so, and signoff/pending lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - high
+     - Top-plate sampling attenuates the DAC steps but not the input, so a
+       full-scale sine clips at codes 0 and 1023 and the SNDR falls to
+       39 to 49 dB.
+     - SNDR is taken at -0.5 dBFS (0.85 V peak). Cp stays below 4 % of
+       Ctot, so the range is at least 0.865 V.
+     - dac_step prints Cp of 2.80 %, 2.56 % and 3.11 % of Ctot at tt, ss
+       and ff. The model bench with no code 0 or 1023 in its sine, and
+       the pytest case of a clipped sine, come with the model (later
+       work).
+   * - 2
+     - high
+     - Switches, wiring and an input pair large enough for the trim range
+       put Cp at 5 % of a 0.75 pF array.
+     - Cu of 41.4 fF, Ctot of 1.32 pF a side, input pair of 5 um by
+       0.5 um (2.5 um²).
+     - dac_step prints the step attenuation: 0.9727 at tt, 0.9751 at ss,
+       0.9698 at ff, and the row dac_top_plate_parasitic holds Cp below
+       4 % at every corner. convert prints gain_error_pct (1.79 %, 1.69 %
+       and 2.39 % at tt, ss and ff) and worst_error_fs_pct (0.78 %,
+       0.72 % and 1.09 %).
+   * - 3
+     - high
+     - A truncating six-step search leaves up to a whole local step of
+       offset, and the step grows 2.5 times from ss to ff.
+     - A calibration capacitor, switched in during the search only, makes
+       the search round. Step at most 1.6 mV at ff, largest adjacent
+       step within 1.5 times nominal, reach of 4.5 sigma at ss. The
+       capacitor is 0.75 unit (section 2, case 3).
+     - trim_sweep at every corner (rows trim_step_fast, trim_step_ratio,
+       trim_reach_slow, calibration_shift): nominal step 0.81, 0.43 and
+       1.30 mV at tt, ss and ff, largest adjacent step 1.05, 1.03 and
+       1.06 times nominal. The reach at ss is 3.80 sigma of the pair's
+       offset against 4.5, still open in signoff/pending. calibrate with
+       30 samples at tt, ss and ff (offset_after_cal and the rows
+       offset_after_cal_corners and trim_code_in_range): at most 0.65,
+       0.33 and 0.99 mV after trim, trim codes within 7 to 56.
+   * - 4
+     - high
+     - Calibration ran only on a falling pd, so a host that releases
+       rst_n with pd low never trims.
+     - Every exit from reset or power-down runs wake and trim, and valid
+       never rises before cal_done.
+     - convert starts parked, releases pd, then releases rst_n with pd
+       low, and prints valid_before_cal (0 at tt, ss and ff). The controller
+       bench cases (pd low through reset, rst_n pulsed mid-conversion,
+       both released on one edge in either order) come with the logic
+       bench (later work).
+   * - 5
+     - high
+     - The controller-to-analog wiring did not work as drawn, and every
+       code came out 0 or 1023.
+     - pd parks the analog through power_gate at once and clears the
+       controller, whose release is synchronised. One track polarity.
+       The N half takes the inverse of dir.
+     - powerdown at ff prints the park levels before the current (every
+       bottom and top plate at 0.45 V, switch gates, strobe and evaluate
+       at 0 V) and 1.67 uA. doc/plots/residue.png shows the residue of
+       the five conversions of convert at tt halving at each decision.
+       The controller bench with pd at every cycle is later work.
+   * - 6
+     - medium
+     - With k = 1 the bootstrapped gate-drain voltage reaches 1.77 V at
+       ff, 125 C and 1.32 V, against the kit's 1.65 V.
+     - k between 0.80 and 0.88, absolute maximum input of 0.95 V.
+     - bootstrap at ff, 125 C, 1.32 V with 0.9 V and 0.95 V inputs: k of
+       0.84 at 0 V in, largest gate-drain 1.43 V, gate-source 1.45 V,
+       drain-source 1.43 V. The largest gate-bulk voltage, 1.93 V, is on
+       devices whose channel is on at that moment, so their oxide sees
+       the gate-source voltage. The rows bootstrap_gate_drain and
+       bootstrap_gate_source hold both below 1.65 V at every corner.
+       Track settling at ss, -40 C, 1.08 V: time constants of 0.52 ns to
+       0.80 ns.
+   * - 7
+     - medium
+     - The resolve bench at mid code does not apply 1 mV of overdrive
+       once the extracted preamp has an offset.
+     - resolve finds the trip point first, then drives trip ± 1 mV, and
+       a wrong decision fails.
+     - resolve at ss: 2.86 ns on the schematic. The run on the extracted
+       comparator comes with the layout (later work).
+   * - 8
+     - medium
+     - The model took its offset from mismatch samples while convert is
+       nominal, and a nominal comparator at code 32 is a tie.
+     - The calibration capacitor removes the tie. The model uses the trip
+       point at the trim code that convert reached.
+     - convert prints trim_code (32 at tt, ss and ff). model_error_lsb
+       comes with the model (later work).
+   * - 9
+     - medium
+     - Restarting a transient for each step of a search makes calibrate
+       cost about 23 minutes on 8 cores.
+     - One transient a sample, with a bench-side successive
+       approximation, one strobe a step.
+     - calibrate runs one transient a sample, 58 s of CPU on average
+       over 90 samples. ``.ci/run`` prints the CPU seconds of each
+       bench. The whole ``signoff run`` took 17 minutes on 8 cores.
+   * - 10
+     - medium
+     - d_cosim ignores an unknown comparator level, so an unsettled
+       decision is invisible.
+     - convert counts decisions whose outputs are not at opposite rails
+       at the clock edge that ends the strobe.
+     - convert prints undecided: 0 of 68 decisions at tt, ss and ff.
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan gave three cases. Each was run on the
+shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - The model's sampling curve is static, so it cannot see the lag of
+       the switch's time constant on a near-Nyquist sine. A variation of
+       2.7 ns across the input range would give HD3 of -53 dBc while
+       every DC row passes.
+     - The model, when built, fits its sampling error against both input
+       and slope, from both transistor switches driven by a
+       near-Nyquist sine through the source impedance, at each corner.
+     - Not built yet; listed in signoff/pending. bootstrap at ss,
+       -40 C, 1.08 V gives time constants of 0.52, 0.62 and 0.80 ns at
+       0, 0.45 and 0.9 V, a spread of 0.28 ns against the 0.5 ns that
+       -68 dBc allows.
+   * - 2
+     - convert held pd low, so no transistor bench left power-down, and
+       a drained bootstrap capacitor or a slow release would go unseen.
+     - convert starts parked with the clock stopped and both bootstrap
+       capacitors empty, and times the wake from the fall of pd. The
+       first valid code is among the five checked.
+     - convert at tt, ss and ff: wake 2.84 us, and the first code among
+       the five within 0.96 LSB of their best-fit line.
+   * - 3
+     - A calibration capacitor of half a unit shifts the trip point by a
+       fixed half of the nominal step, so with a 2.4 mV adjacent step
+       the residual can reach 1.6 mV.
+     - The calibration capacitor is 0.75 unit.
+     - The row calibration_shift holds the shift between 0.7 and 0.8
+       steps: 0.74, 0.73 and 0.78 at tt, ss and ff. calibrate gives at
+       most 0.99 mV after trim over 30 samples at each corner.

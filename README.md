@@ -1,0 +1,107 @@
+# cisar
+
+cisar is a 10-bit, 1 MS/s differential SAR ADC macro on IHP SG13G2. Its
+three-stage dynamic comparator trims its own offset at every wake, so a
+host can power the converter down between samples and still read DC
+without a stored trim. Full scale is 1.8 Vpp differential from a 0.9 V
+reference, and the supply is 1.08 V to 1.32 V.
+
+## 1. Block diagram
+
+The sampling switches put the inputs on the top plates of the two DAC
+halves, the controller steps their bottom plates from the comparator's
+decisions, and power_gate parks every analog block while pd is high.
+
+```
+            vref vcm vrefn
+                  |
+ vinp --[bootstrap_switch]--+-- topp --[cdac_half P]
+                            |              ^ set, dir
+                         [comparator]--outp--> cisar_ctrl (16 MHz, 16 cycles)
+                            |   ^ strobe, cal, trim[5:0]     |   |
+ vinn --[bootstrap_switch]--+-- topn --[cdac_half N]         |   +--> data[9:0], valid
+                                           ^ set, not dir    |        cal_done, trim[5:0]
+ pd --[power_gate]--> park (switches, DAC, comparator)       +<-- clk, rst_n, pd
+```
+
+| Block | File | Contents |
+|---|---|---|
+| bootstrap_switch | circuits/bootstrap_switch.sp | gate-bootstrapped NMOS switch, k of 0.84 |
+| dac_switch | circuits/dac_switch.sp | break-before-make bottom-plate switch to vref, vcm or vrefn |
+| cdac_half | circuits/cdac_half.sp | split merged-capacitor-switching DAC, 47 cap_cmim units of 41.4 fF |
+| comparator | circuits/comparator.sp | integrating preamp, gain stage, latch, SR latch, 6-bit MOS-gate trim and a 0.75-unit calibration capacitor |
+| power_gate | circuits/power_gate.sp | park and park_b from pd |
+| ctrl_buffer | circuits/ctrl_buffer.sp | driver on vdda for each controller output |
+| cisar | circuits/cisar.sp | top level, with the controller under d_cosim |
+| cisar_ctrl | rtl/cisar_ctrl.sv | controller: wake, trim search with a majority of three, conversion |
+
+## 2. Results
+
+The table gives the figures of the specification's rows and of the
+project's own design rows as they stand. Every figure comes from the
+schematic (transistors, with estimated wire and plate loads), not from
+the model or an extracted layout. Each was printed by `signoff run
+signoff/cisar.toml` from the bench named in the last column; resolve at
+tt is from `signoff sim signoff/cisar.toml resolve --corner tt`.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| function_typical, function_corners (worst code error) | ≤ 3 % FS | 0.78 % FS | 0.72 % FS | 1.09 % FS | convert |
+| dc_linearity (distance from the best-fit line) | ≤ 3 LSB | 0.00 LSB | 0.31 LSB | 0.96 LSB | convert |
+| midscale_error | ±2 LSB | 0.00 LSB | 0.00 LSB | 0.00 LSB | convert |
+| gain_error, reported only | none | 1.79 % | 1.69 % | 2.39 % | convert |
+| wake_to_first_code | ≤ 4 us | 2.84 us | 2.84 us | 2.84 us | convert |
+| analog_power, at tt | ≤ 30 uW | 6.29 uW | | | convert |
+| powerdown_current, at ff | ≤ 5 uA | | | 1.67 uA | powerdown |
+| resolve_1mv, at ss | ≤ 5 ns | 1.56 ns | 2.86 ns | | resolve |
+| offset_after_cal, worst of 30 samples | ≤ 1.5 mV | 0.65 mV | 0.33 mV | 0.99 mV | calibrate |
+| offset_before_trim, worst of 30 samples, reported only | none | 10.8 mV | | | calibrate |
+| trim_code_in_range, 30 samples | 1 to 62 | 18 to 46 | 7 to 56 | 23 to 41 | calibrate |
+| comparator_noise, a .noise estimate (stretch) | ≤ 0.4 mV rms | 0.17 mV | 0.12 mV | 0.26 mV | noise |
+| trim_step_fast, nominal trim step | ≤ 1.6 mV at ff | 0.81 mV | 0.43 mV | 1.30 mV | trim_sweep |
+| trim_step_ratio, largest adjacent step over nominal | ≤ 1.5 | 1.05 | 1.03 | 1.06 | trim_sweep |
+| trim_reach_slow, reach over the pair's offset sigma | ≥ 4.5 at ss | | 3.80, missed | | trim_sweep |
+| calibration_shift | 0.7 to 0.8 steps | 0.74 | 0.73 | 0.78 | trim_sweep |
+| dac_top_plate_parasitic | ≤ 4 % of Ctot | 2.81 % | 2.56 % | 3.11 % | dac_step |
+| bootstrap_gate_drain | ≤ 1.65 V | 1.35 V | 1.26 V | 1.43 V | bootstrap |
+
+The offsets after trim are samples of the schematic comparator with the
+kit's mismatch at tt, ss and ff; the specification's row asks for the
+extracted comparator, which waits for the layout. The five DC codes at
+typical were 56, 284, 512, 740 and 968 for the centres of codes 64, 288,
+512, 736 and 960, with every one of the 68 comparator decisions settled
+to a rail. Their spread is the gain of the top-plate attenuation, 0.973
+at typical. The model, the controller's own bench and flow, and the
+comparator layout are not built yet, so their rows (sndr_nyquist,
+model_agreement, the logic and flow rows) and the trim reach at ss stand
+open in signoff/pending.
+
+## 3. Use
+
+Two commands serve the design:
+
+```
+make convert            # the whole converter at tt, 1.2 V, 27 C: five codes and their errors
+make test               # what CI runs: pytest, signoff run on signoff/cisar.toml, then signoff/pending
+```
+
+`make convert CORNER=ss VDD=1.08 TEMP=-40` runs another corner, and
+`make cal-mc CORNER=ff TEMP=125` runs the 30-sample calibrate set and
+prints the offset before and after trim. `.ci/run` installs what is
+missing, builds, and runs `make test`'s steps with the CPU seconds of
+each bench.
+
+The project needs ngspice 45 with the kit's OSDI models, Verilator
+(through `ngspice vlnggen`), Python 3 with venv, and `signoff`, the
+sign-off tool. `signoff run` judges every row of the specification at
+every corner. Its last line is the verdict: only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, with its figure and reason.
+
+## 4. Documents
+
+doc/design_review.rst holds the review findings with the runs that cover
+them, and doc/notes/ one note for each design failure met, with its
+cause and fix. doc/plots/residue.png, written by doc/plots/residue.py
+from a convert record, shows the top-plate residue halving at each
+decision.

@@ -1,0 +1,12 @@
+# Test cases
+
+The cases below are written by the project. The two records are the
+first lines of real bench records, cut inside a line as a killed run
+leaves them.
+
+| File | Contents |
+|---|---|
+| dc_gain.csv | five DC inputs at code centres with codes of +2 % gain and +3 LSB offset, computed from that line |
+| dc_bow.csv | five DC inputs at code centres with +2 LSB at mid-scale only |
+| convert_truncated.dat | the first lines of a convert record at tt, cut inside a line |
+| calibrate_truncated.dat | the first 600 bytes of a calibrate record at tt, cut inside a line |
