@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from cisar.dc import dc_errors, ideal_code
-from cisar.waveform import RecordError, crossings, read_table, value_at
+from cisar.waveform import RecordError, crossings, print_figures, read_table, value_at
 
 COLUMNS = [
     "clock", "power_down", "reset_n", "vddd_pin", "vdda_source", "vref_source",
@@ -123,8 +123,7 @@ def main():
     except (RecordError, ValueError) as problem:
         print(f"convert: {problem}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

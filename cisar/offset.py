@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cisar.waveform import RecordError, crossings, read_table, value_at
+from cisar.waveform import RecordError, crossings, print_figures, read_table, value_at
 
 COLUMNS = ["input", "outp", "strobe", "probe", "cal_done", "supply", "trim_code"]
 
@@ -83,16 +83,15 @@ def analyse(record):
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
+        print("offset: SIGNOFF_DIR is not set, run through signoff", file=sys.stderr)
         return 1
     try:
         record = read_table(Path(folder) / "calibrate.dat", COLUMNS)
         figures = analyse(record)
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
+    except RecordError as problem:
+        print(f"offset: {problem}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -73,3 +73,9 @@ def crossings(time, signal, level, rising=True):
 def value_at(time, signal, instant):
     """Signal at the given instants, interpolated linearly."""
     return np.interp(instant, time, signal)
+
+
+def print_figures(figures):
+    """Print each figure as 'name = value', the form the sign-off reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
