@@ -85,11 +85,17 @@ make convert            # the whole converter at tt, 1.2 V, 27 C: five codes and
 make test               # what CI runs: pytest, signoff run on signoff/cisar.toml, then signoff/pending
 ```
 
-`make convert CORNER=ss VDD=1.08 TEMP=-40` runs another corner, and
-`make cal-mc CORNER=ff TEMP=125` runs the 30-sample calibrate set and
-prints the offset before and after trim. `.ci/run` installs what is
-missing, builds, and runs `make test`'s steps with the CPU seconds of
-each bench.
+`make convert` takes about 7 minutes of CPU. It exits non-zero for now,
+because the model_agreement row reads a figure that only the model will
+give (signoff/pending). `make convert CORNER=ss VDD=1.08 TEMP=-40` runs
+another corner, and `make cal-mc CORNER=ff TEMP=125` runs the 30-sample
+calibrate set and prints the offset before and after trim. `make plots`
+writes doc/plots/residue.png from the convert record that `make test`
+leaves at typical.
+
+`.ci/run` installs what is missing, builds, and runs `make test`'s steps,
+then prints the CPU seconds of each bench. Its sign-off run takes about
+17 minutes on 8 cores.
 
 The project needs ngspice 45 with the kit's OSDI models, Verilator
 (through `ngspice vlnggen`), Python 3 with venv, and `signoff`, the
