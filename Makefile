@@ -8,14 +8,21 @@ TEMP    ?= 27
 SAMPLES ?= 30
 
 CONFIG  := signoff/cisar.toml
+COMPARATOR_CONFIG := signoff/comparator.toml
 BUILD   := build
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 COSIM   := $(BUILD)/cosim/cisar_cosim.so
+LAYOUT  := $(BUILD)/layout/comparator.gds
+EXTRACTED := $(BUILD)/extracted/comparator.spice
+REDUCED := $(BUILD)/extracted/comparator_reduced.spice
 
-.PHONY: all cosim venv convert cal-mc plots test pytest signoff clean
+# The layout scripts need the klayout module and the kit's PCells.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-all: cosim venv
+.PHONY: all cosim venv convert convert-mc cal-mc comp-layout pex crossings plots test pytest signoff clean
+
+all: cosim venv $(REDUCED)
 
 # ------------------------------------------------------------------
 # Build
@@ -33,6 +40,18 @@ $(COSIM): rtl/cisar_cosim.v rtl/cisar_ctrl.sv
 
 venv: $(PYTHON)
 
+$(LAYOUT): layout/comparator.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: set KLAYOUT_PYTHON or PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/comparator.py $@
+
+# Magic's extraction, matched against the schematic by signoff, then
+# with its parallel fingers merged: the netlist that every bench holding
+# the comparator simulates.
+$(REDUCED): $(LAYOUT) layout/reduce.py circuits/comparator.sp circuits/comparator_pair.sp
+	signoff extract -D comparator_netlist= $(COMPARATOR_CONFIG) comparator
+	python3 layout/reduce.py $(EXTRACTED) $@
+
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
@@ -45,11 +64,32 @@ $(PYTHON): requirements.txt
 convert: all
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) convert --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
+# The whole converter with mismatch at the corners of its mismatch
+# rows, outside CI. Each sample is a whole convert run, about 8
+# minutes of CPU.
+MC_CORNERS ?= ss,ff
+MC_SAMPLES ?= 8
+
+convert-mc: all
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) convert --corner $(MC_CORNERS) --samples $(MC_SAMPLES) --out $(BUILD)/convert-mc
+
 cal-mc: CORNER = ff
 cal-mc: TEMP = 125
 cal-mc: VDD = 1.32
 cal-mc: all
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) calibrate --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples $(SAMPLES)
+
+# Comparator layout: KLayout DRC and netgen LVS, then the Magic
+# extraction and the resolve bench on the extracted netlist.
+comp-layout: $(LAYOUT) venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(COMPARATOR_CONFIG) --only drc,lvs
+
+pex: $(REDUCED) venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(COMPARATOR_CONFIG) resolve --corner ss
+
+# Corner crossings, outside CI: about 1.5 hours of CPU on two cores.
+crossings: all
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run crossings/crossings.toml -j 2 --out $(BUILD)/crossings
 
 # The residue plot from a convert record, by default the one that
 # make test's sign-off run leaves at typical.

@@ -18,8 +18,8 @@ comparator wake trim and trip point testbench
 * The search ends 1.9 us after release; the post script checks that
 * cal_done is up before probe 1.
 .param tprobe1  = 2125n
-.param tprobe2  = {tprobe1 + 12 * period}
-.param tstop    = {tprobe2 + 12 * period}
+.param tprobe2  = {tprobe1 + 8 * period}
+.param tstop    = {tprobe2 + 10 * period}
 
 * ------------------------------------------------------------------
 * Supplies
@@ -80,17 +80,22 @@ btrim1_in  trim1_in  0 v = v(probe) > 1.5 ? 0 : v(trim1_v)
 btrim0_in  trim0_in  0 v = v(probe) > 1.5 ? 0 : v(trim0_v)
 
 * ------------------------------------------------------------------
-* Drivers on vdda, as in the top level
+* Drivers
 * ------------------------------------------------------------------
 
+* The strobe has the top level's driver on vdda. The cal and trim lines
+* reach only the gates of the comparator's own bank drivers and are
+* static while it decides, so they come through 100 ohm from the
+* controller's levels, which takes a quarter of the devices out of a
+* sample.
 xbuf_strobe strobe_in strobe  strobe_b vdda vss ctrl_buffer
-xbuf_cal    cal_v     cal     cal_b    vdda vss ctrl_buffer
-xbuf_trim5  trim5_in  trim_a5 trim_b5  vdda vss ctrl_buffer
-xbuf_trim4  trim4_in  trim_a4 trim_b4  vdda vss ctrl_buffer
-xbuf_trim3  trim3_in  trim_a3 trim_b3  vdda vss ctrl_buffer
-xbuf_trim2  trim2_in  trim_a2 trim_b2  vdda vss ctrl_buffer
-xbuf_trim1  trim1_in  trim_a1 trim_b1  vdda vss ctrl_buffer
-xbuf_trim0  trim0_in  trim_a0 trim_b0  vdda vss ctrl_buffer
+rcal      cal_v     cal      100
+rtrim5    trim5_in  trim_a5  100
+rtrim4    trim4_in  trim_a4  100
+rtrim3    trim3_in  trim_a3  100
+rtrim2    trim2_in  trim_a2  100
+rtrim1    trim1_in  trim_a1  100
+rtrim0    trim0_in  trim_a0  100
 cstrobe   strobe   vss  5f   $ route estimate, as in the top level
 ccal      cal      vss  3f   $ route estimate, as in the top level
 ctrim5    trim_a5  vss  3f   $ route estimate, as in the top level
@@ -106,12 +111,16 @@ ctrim0    trim_a0  vss  3f   $ route estimate, as in the top level
 
 * acc holds the differential input: zero through the search. In a
 * probe, a 1 ns window 2 ns after the fall of strobe j moves acc by
-* 32 mV / 2^j, down when outp is high and up when it is low; acc is
-* cleared at the start of each probe.
-bstep     step     0  v = v(probe) > 0.5 ?
-+   0.032 * pow(0.5, floor((time - {tprobe1} - 12 * {period} * floor((time - {tprobe1}) / (12 * {period}))) / {period})) : 0
+* first / 2^j, down when outp is high and up when it is low; acc is
+* cleared at the start of each probe. The trimmed comparator sits
+* within a few mV of zero, so probe 1 starts at 4 mV and takes 8
+* strobes (reach 8 mV, last step 31 uV). Probe 2, untrimmed, starts at
+* 32 mV and takes 10 (reach 64 mV, last step 62 uV).
+bstep     step     0  v = v(probe) > 1.5 ? 0.032 * pow(0.5, floor((time - {tprobe2}) / {period})) :
++                         v(probe) > 0.5 ? 0.004 * pow(0.5, floor((time - {tprobe1}) / {period})) : 0
 vwindow   window   0  pulse(0 1 {tprobe1 + 48.45n} 0.1n 0.1n 0.9n {period})
-vclear    clear    0  pulse(0 1 {tprobe1 + 2n} 0.1n 0.1n 10n {12 * period})
+vclear    clear    0  pwl(0 0 {tprobe1 + 2n} 0 {tprobe1 + 2.1n} 1 {tprobe1 + 12.1n} 1 {tprobe1 + 12.2n} 0
++                         {tprobe2 + 2n} 0 {tprobe2 + 2.1n} 1 {tprobe2 + 12.1n} 1 {tprobe2 + 12.2n} 0)
 cacc      acc      0  1n
 racc      acc      0  1e12   $ DC path only: a time constant of 1000 s
 bmove     0        acc  i = 1n / 1n * v(window) * v(step) * (1 - 2 * u(v(outp) - 0.5 * v(high)))
@@ -137,8 +146,11 @@ cloadn    outn     0  5f    $ route estimate
 set num_threads=1
 save v(acc) v(outp) v(strobe) v(probe) v(cal_done) v(vdda) v(level)
 + v(trim5_v) v(trim4_v) v(trim3_v) v(trim2_v) v(trim1_v) v(trim0_v)
-* tstop, which .control can't read as a parameter
-tran 0.1n 3625n
+* tstop, which .control can't read as a parameter. ngspice gives up on
+* a step below 1e-11 of the step limit, and with limits of 1 ns and 2 ns
+* samples at ss stopped on 'timestep too small' in the search. With
+* 0.25 ns every sample of a set of 30 at ss ran.
+tran 0.1n 3250n 0 0.25n
 
 * The record goes out on a 0.1 ns grid for the measurement script. The
 * trim code is read from the controller's outputs, at vddd.

@@ -17,6 +17,9 @@ comparator input-referred noise estimate testbench
 * Left out: the reset noise of the preamp nodes, the gain stage and the
 * latch, each divided by the preamp's gain, and noise below 1 kHz,
 * which the wake trim takes out as offset.
+* The transient runs the extracted comparator, whose wiring lengthens
+* T. The pair of step 2 is the schematic's (comparator_pair), because
+* the extracted netlist is flat and its pair cannot be held alone.
 
 * ------------------------------------------------------------------
 * Supplies

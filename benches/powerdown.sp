@@ -31,8 +31,10 @@ rvrefn  vrefn     0     100
 * Timeline
 * ------------------------------------------------------------------
 
-* rst_n is released at 100 ns with pd low, the clock running. The trim
-* ends near 2 us and the first conversion starts. pd rises at 2600 ns,
+* The macro starts parked, pd high until 50 ns, because with pd and
+* reset both low the DAC plates float and at -40 C no operating point
+* is found. rst_n is released at 100 ns with pd low, the clock running.
+* The trim ends near 2 us and the first conversion starts. pd rises at 2600 ns,
 * in its bit cycles, while the clock keeps running, and the clock stops
 * 4 cycles later. The park levels are read 1 us after the clock stops,
 * then the current is averaged over the next 0.5 us.
@@ -41,7 +43,7 @@ rvrefn  vrefn     0     100
 * 46 pulses: the last of them, from 2812.5 ns, is the fourth rising edge after pd
 vclk    clk_src  0  pulse(0 {vddd} 0 {edge} {edge} {period/2 - edge} {period} 46)
 rclk    clk_src  clk  100
-vpd     pd_src   0  pwl(0 0 {tpd} 0 {tpd + edge} {vddd})
+vpd     pd_src   0  pwl(0 {vddd} 50n {vddd} {50n + edge} 0 {tpd} 0 {tpd + edge} {vddd})
 rpd     pd_src   pd   100
 vrst    rst_src  0  pwl(0 0 {trelease} 0 {trelease + edge} {vddd})
 rrst    rst_src  rst_n  100

@@ -24,15 +24,31 @@ vpd       pd_drive  0  pwl(0n 0 1225n 0 1226n {vdd})
 rpd       pd_drive  pd  100
 
 * ------------------------------------------------------------------
-* Trim code 32, cal low
+* Trim code, cal low
 * ------------------------------------------------------------------
 
-rtrim5    high     trim5  100
-rtrim4    vss      trim4  100
-rtrim3    vss      trim3  100
-rtrim2    vss      trim2  100
-rtrim1    vss      trim1  100
-rtrim0    vss      trim0  100
+* Code 32 unless the run sets trim_code (--at trim_code=1), because
+* the wake trim leaves the comparator anywhere between its ends.
+.param trim_code = 32
+.param bit5 = {floor(trim_code / 32) - 2 * floor(trim_code / 64)}
+.param bit4 = {floor(trim_code / 16) - 2 * floor(trim_code / 32)}
+.param bit3 = {floor(trim_code / 8) - 2 * floor(trim_code / 16)}
+.param bit2 = {floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+.param bit1 = {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+.param bit0 = {trim_code - 2 * floor(trim_code / 2)}
+
+vtrim5    trim5_drive  0  {vdd * bit5}
+vtrim4    trim4_drive  0  {vdd * bit4}
+vtrim3    trim3_drive  0  {vdd * bit3}
+vtrim2    trim2_drive  0  {vdd * bit2}
+vtrim1    trim1_drive  0  {vdd * bit1}
+vtrim0    trim0_drive  0  {vdd * bit0}
+rtrim5    trim5_drive  trim5  100
+rtrim4    trim4_drive  trim4  100
+rtrim3    trim3_drive  trim3  100
+rtrim2    trim2_drive  trim2  100
+rtrim1    trim1_drive  trim1  100
+rtrim0    trim0_drive  trim0  100
 rcal      vss      cal    100
 
 * ------------------------------------------------------------------
@@ -99,7 +115,9 @@ cloadn    outn     0  20f
 .control
 set num_threads=1
 save v(strobe) v(outp) v(outn) v(acc) v(vdda) v(pd) i(vsupply)
-tran 0.5n 1500n
+* Steps of up to 0.2 ns: with 0.5 ns, ngspice stopped on 'timestep too
+* small' in a near-balanced latch at ss at trim codes 7 and 62.
+tran 0.5n 1500n 0 0.2n
 
 * ------------------------------------------------------------------
 * Trip point

@@ -111,7 +111,9 @@ cloadn    outn     0  20f
 .control
 set num_threads=1
 save v(acc) v(outp)
-tran 0.5n 23437.5n
+* Steps of up to 0.2 ns: with 0.5 ns and 0.25 ns, ngspice stopped on
+* 'timestep too small' in a near-balanced latch, as the resolve bench did.
+tran 0.5n 23437.5n 0 0.2n
 
 * ------------------------------------------------------------------
 * Trip point of each search

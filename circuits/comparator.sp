@@ -7,18 +7,6 @@
 * of gain_a and gain_b up from vss, the latch resolves it, and the SR
 * latch keeps the result while every stage is reset.
 
-* ------------------------------------------------------------------
-* Input pair of the integrating preamp
-* ------------------------------------------------------------------
-
-* A subcircuit of its own so that the noise bench can hold its drains
-* at the integration point.
-.subckt comparator_pair inp inn evaluate preamp_a preamp_b vss
-xin_a       preamp_a    inp         tail     vss   sg13_lv_nmos w=5u    l=0.5u  as=1.7p   ad=1.7p   ps=10.68u pd=10.68u  $ 2.5 um2 for 3.5 mV sigma, 15 fF input
-xin_b       preamp_b    inn         tail     vss   sg13_lv_nmos w=5u    l=0.5u  as=1.7p   ad=1.7p   ps=10.68u pd=10.68u  $ 2.5 um2 for 3.5 mV sigma, 15 fF input
-xtail       tail        evaluate    vss      vss   sg13_lv_nmos w=10u   l=0.13u as=3.4p   ad=3.4p   ps=20.68u pd=20.68u  $ under 20 mV drop at ss
-.ends comparator_pair
-
 .subckt comparator inp inn strobe cal outp outn trim5 trim4 trim3 trim2 trim1 trim0 pd vdda vss
 
 * ------------------------------------------------------------------
@@ -44,10 +32,8 @@ xreset_pa   preamp_a    evaluate    vdda     vdda  sg13_lv_pmos w=0.6u  l=0.13u 
 xreset_pb   preamp_b    evaluate    vdda     vdda  sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u   $ recharges 60 fF in 2 ns
 
 * MOS load to hold the integrated charge, and so the noise, at ff
-xload_a     vss         preamp_a    vss      vss   sg13_lv_nmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 23 fF, noise under 0.45 mV at ff
-xload_b     vss         preamp_b    vss      vss   sg13_lv_nmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 23 fF, noise under 0.45 mV at ff
-cwire_pa    preamp_a    vss         2f   $ wire estimate
-cwire_pb    preamp_b    vss         2f   $ wire estimate
+xload_a     vss         preamp_a    vss      vss   sg13_lv_nmos w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 13 fF, noise 0.26 mV at ff
+xload_b     vss         preamp_b    vss      vss   sg13_lv_nmos w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 13 fF, noise 0.26 mV at ff
 
 * ------------------------------------------------------------------
 * Dynamic gain stage
@@ -57,8 +43,6 @@ xgain_a     gain_a      preamp_a    vdda     vdda  sg13_lv_pmos w=2u    l=0.26u 
 xgain_b     gain_b      preamp_b    vdda     vdda  sg13_lv_pmos w=2u    l=0.26u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 0.52 um2 keeps its offset to a few mV
 xreset_ga   gain_a      evaluate_b  vss      vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ reset only
 xreset_gb   gain_b      evaluate_b  vss      vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ reset only
-cwire_ga    gain_a      vss         1f   $ wire estimate
-cwire_gb    gain_b      vss         1f   $ wire estimate
 
 * ------------------------------------------------------------------
 * Latch
@@ -74,8 +58,6 @@ xreset_la   latch_a     evaluate    vdda     vdda  sg13_lv_pmos w=0.5u  l=0.13u 
 xreset_lb   latch_b     evaluate    vdda     vdda  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ reset only
 xreset_sa   source_a    evaluate    vdda     vdda  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ clears the last decision
 xreset_sb   source_b    evaluate    vdda     vdda  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ clears the last decision
-cwire_la    latch_a     vss         1f   $ wire estimate
-cwire_lb    latch_b     vss         1f   $ wire estimate
 
 * ------------------------------------------------------------------
 * Output SR latch
@@ -147,26 +129,26 @@ xdrive_nc   bank_cal    cal         vss      vss   sg13_lv_nmos w=0.15u l=0.13u 
 * vdda. Code c turns on c units on preamp_b and 63 - c on preamp_a,
 * so the total load does not change with the code. Bits are built of
 * unit fingers to keep the binary ratios.
-xbank_a5    bank_a5     preamp_a    bank_a5  vss   sg13_lv_nmos w=11.52u l=0.13u ng=32 as=2.297p ad=2.189p ps=25u    pd=23.68u  $ 32 units
-xbank_a4    bank_a4     preamp_a    bank_a4  vss   sg13_lv_nmos w=5.76u l=0.13u ng=16 as=1.202p ad=1.094p ps=13.16u pd=11.84u  $ 16 units
-xbank_a3    bank_a3     preamp_a    bank_a3  vss   sg13_lv_nmos w=2.88u l=0.13u ng=8  as=0.6552p ad=0.5472p ps=7.24u pd=5.92u  $ 8 units
-xbank_a2    bank_a2     preamp_a    bank_a2  vss   sg13_lv_nmos w=1.44u l=0.13u ng=4  as=0.3816p ad=0.2736p ps=4.28u pd=2.96u  $ 4 units
-xbank_a1    bank_a1     preamp_a    bank_a1  vss   sg13_lv_nmos w=0.72u l=0.13u ng=2  as=0.2448p ad=0.1368p ps=2.8u  pd=1.48u  $ 2 units
-xbank_a0    bank_a0     preamp_a    bank_a0  vss   sg13_lv_nmos w=0.36u l=0.13u       as=0.1224p ad=0.1224p ps=1.4u  pd=1.4u   $ unit, 1.5 mV step at ff
-xbank_afix  vss         preamp_a    vss      vss   sg13_lv_nmos w=0.36u l=0.13u       as=0.1224p ad=0.1224p ps=1.4u  pd=1.4u   $ always on, balances code 32
-xbank_b5    bank_b5     preamp_b    bank_b5  vss   sg13_lv_nmos w=11.52u l=0.13u ng=32 as=2.297p ad=2.189p ps=25u    pd=23.68u  $ 32 units
-xbank_b4    bank_b4     preamp_b    bank_b4  vss   sg13_lv_nmos w=5.76u l=0.13u ng=16 as=1.202p ad=1.094p ps=13.16u pd=11.84u  $ 16 units
-xbank_b3    bank_b3     preamp_b    bank_b3  vss   sg13_lv_nmos w=2.88u l=0.13u ng=8  as=0.6552p ad=0.5472p ps=7.24u pd=5.92u  $ 8 units
-xbank_b2    bank_b2     preamp_b    bank_b2  vss   sg13_lv_nmos w=1.44u l=0.13u ng=4  as=0.3816p ad=0.2736p ps=4.28u pd=2.96u  $ 4 units
-xbank_b1    bank_b1     preamp_b    bank_b1  vss   sg13_lv_nmos w=0.72u l=0.13u ng=2  as=0.2448p ad=0.1368p ps=2.8u  pd=1.48u  $ 2 units
-xbank_b0    bank_b0     preamp_b    bank_b0  vss   sg13_lv_nmos w=0.36u l=0.13u       as=0.1224p ad=0.1224p ps=1.4u  pd=1.4u   $ unit, 1.5 mV step at ff
-xbank_bfix  vdda        preamp_b    vdda     vss   sg13_lv_nmos w=0.36u l=0.13u       as=0.1224p ad=0.1224p ps=1.4u  pd=1.4u   $ always off, matches xbank_afix
+xbank_a5    bank_a5     preamp_a    bank_a5  vss   sg13_lv_nmos w=16u   l=0.13u ng=32 as=3.19p  ad=3.04p  ps=29.76u pd=28.16u $ 32 units
+xbank_a4    bank_a4     preamp_a    bank_a4  vss   sg13_lv_nmos w=8u    l=0.13u ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u $ 16 units
+xbank_a3    bank_a3     preamp_a    bank_a3  vss   sg13_lv_nmos w=4u    l=0.13u ng=8  as=0.91p  ad=0.76p  ps=8.64u  pd=7.04u  $ 8 units
+xbank_a2    bank_a2     preamp_a    bank_a2  vss   sg13_lv_nmos w=2u    l=0.13u ng=4  as=0.53p  ad=0.38p  ps=5.12u  pd=3.52u  $ 4 units
+xbank_a1    bank_a1     preamp_a    bank_a1  vss   sg13_lv_nmos w=1u    l=0.13u ng=2  as=0.34p  ad=0.19p  ps=3.36u  pd=1.76u  $ 2 units
+xbank_a0    bank_a0     preamp_a    bank_a0  vss   sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ unit, 1.34 mV step at ff on the schematic
+xbank_afix  vss         preamp_a    vss      vss   sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ always on, balances code 32
+xbank_b5    bank_b5     preamp_b    bank_b5  vss   sg13_lv_nmos w=16u   l=0.13u ng=32 as=3.19p  ad=3.04p  ps=29.76u pd=28.16u $ 32 units
+xbank_b4    bank_b4     preamp_b    bank_b4  vss   sg13_lv_nmos w=8u    l=0.13u ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u $ 16 units
+xbank_b3    bank_b3     preamp_b    bank_b3  vss   sg13_lv_nmos w=4u    l=0.13u ng=8  as=0.91p  ad=0.76p  ps=8.64u  pd=7.04u  $ 8 units
+xbank_b2    bank_b2     preamp_b    bank_b2  vss   sg13_lv_nmos w=2u    l=0.13u ng=4  as=0.53p  ad=0.38p  ps=5.12u  pd=3.52u  $ 4 units
+xbank_b1    bank_b1     preamp_b    bank_b1  vss   sg13_lv_nmos w=1u    l=0.13u ng=2  as=0.34p  ad=0.19p  ps=3.36u  pd=1.76u  $ 2 units
+xbank_b0    bank_b0     preamp_b    bank_b0  vss   sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ unit, 1.34 mV step at ff on the schematic
+xbank_bfix  vdda        preamp_b    vdda     vss   sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ always off, matches xbank_afix
 
 * ------------------------------------------------------------------
 * Calibration capacitor
 * ------------------------------------------------------------------
 
-xcal_a      bank_cal    preamp_a    bank_cal vss   sg13_lv_nmos w=0.54u l=0.13u       as=0.1836p ad=0.1836p ps=1.76u pd=1.76u  $ 1.5 units, 0.75 step
-xcal_b      vdda        preamp_b    vdda     vss   sg13_lv_nmos w=0.54u l=0.13u       as=0.1836p ad=0.1836p ps=1.76u pd=1.76u  $ always off, matches xcal_a
+xcal_a      bank_cal    preamp_a    bank_cal vss   sg13_lv_nmos w=0.75u l=0.13u       as=0.255p ad=0.255p ps=2.18u  pd=2.18u  $ 1.5 units, 0.75 step
+xcal_b      vdda        preamp_b    vdda     vss   sg13_lv_nmos w=0.75u l=0.13u       as=0.255p ad=0.255p ps=2.18u  pd=2.18u  $ always off, matches xcal_a
 
 .ends comparator

@@ -1,0 +1,51 @@
+# ------------------------------------------------------------------
+# test_reduce.py  merging the fingers of an extracted netlist
+# ------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+spec = importlib.util.spec_from_file_location("reduce", ROOT / "layout" / "reduce.py")
+reduce = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(reduce)
+
+
+def devices(lines):
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            found[fields[0]] = (fields[1:6], dict(field.split("=") for field in fields[6:]))
+    return found
+
+
+def test_fingers_merge_with_drain_and_source_exchanged():
+    lines, count = reduce.reduce((CASES / "fingers.spice").read_text().splitlines(keepends=True))
+    merged = devices(lines)
+    assert count == 2
+    terminals, values = merged["X0"]
+    assert terminals == ["a", "g", "s", "vss", "sg13_lv_nmos"]
+    assert float(values["w"]) == pytest.approx(2e-6)
+    assert values["ng"] == "2"
+    # X1 is drawn the other way round: its source is X0's drain
+    assert float(values["ad"]) == pytest.approx(0.2e-12)
+    assert float(values["as"]) == pytest.approx(0.4e-12)
+
+
+def test_other_length_stays_apart_and_dummy_goes():
+    lines, _ = reduce.reduce((CASES / "fingers.spice").read_text().splitlines(keepends=True))
+    merged = devices(lines)
+    assert "X2" in merged and float(merged["X2"][1]["w"]) == pytest.approx(1e-6)
+    assert "X3" not in merged
+    assert any(line.startswith("Cw0") for line in lines)
+
+
+def test_garbled_value_fails():
+    text = (CASES / "fingers.spice").read_text().replace("w=1u l=0.13u", "w=1x l=0.13u")
+    with pytest.raises(ValueError):
+        reduce.reduce(text.splitlines(keepends=True))

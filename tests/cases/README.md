@@ -10,3 +10,4 @@ leaves them.
 | dc_bow.csv | five DC inputs at code centres with +2 LSB at mid-scale only |
 | convert_truncated.dat | the first lines of a convert record at tt, cut inside a line |
 | calibrate_truncated.dat | the first 600 bytes of a calibrate record at tt, cut inside a line |
+| fingers.spice | a netlist in Magic's form with two fingers of one device, one drawn the other way round, a device of another length and a shorted dummy |

@@ -1,0 +1,21 @@
+# Comparator benches stopped with 'timestep too small'
+
+**Seen.** Run at trim codes 1 to 63 at ss, -40 C and 1.08 V, the resolve
+bench stopped at codes 7 and 62 with 'timestep too small, trouble with
+node vdda', at 722 ns and 471 ns, during a strobe of its successive
+approximation.
+
+**Cause.** Not traced to a device. Both stops came while the latch was
+resolving an input within 1 mV of its trip point, with the
+step control at the 0.5 ns limit between strobes. A smaller limit on
+the step, a smaller trtol or a tighter abstol and vntol each let the
+same deck run through.
+
+The calibrate bench stopped the same way on one ss sample in 10 with a
+limit of 2 ns, and on one in 30 with tighter abstol and vntol, and the
+trim sweep at ff with 0.25 ns. ngspice gives up on a step below 1e-11
+of the step limit, so a larger limit gives up sooner.
+
+**Fix.** The resolve and trim_sweep benches limit their step to 0.2 ns
+and the calibrate bench to 0.25 ns. Its 30 samples at ss then ran to
+the end.
