@@ -72,11 +72,13 @@ with this command, from the project's root:
 
 ::
 
-   PATH=/work/main/build/venv/bin:$PATH signoff run crossings/crossings.toml -j 2 --out build/crossings
+   PATH=build/venv/bin:$PATH signoff run crossings/crossings.toml -j 2 --out build/crossings
 
-Its verdict was SIGNOFF FAIL, on two rows (section 4). Every figure is
+Its verdict was SIGNOFF FAIL, on two rows (section 4). The
+configuration now holds the drawn comparator, so a rerun (make
+crossings) simulates its extraction. Every figure is
 of the schematic (transistors, with the estimated wire and plate loads
-of the circuit files), since no block has an extracted layout yet. The
+of the circuit files), since no block had an extracted layout then. The
 comparator is the one of the circuit files when the run started, kept
 as build/crossings/netlists/comparator.schematic.spice.
 
@@ -283,9 +285,18 @@ runs, so they do not stand for the row until signoff repeats them.
      - 1.320
      - 1.080
 
-benches/powerdown.sp is not changed yet, so the powerdown_current row
-stands open at these three crossings until the bench starts parked and
-the configuration is run again.
+benches/powerdown.sp now starts parked this way, and the three
+crossings were run again through signoff on 2026-12-22 with this
+command, on the schematic comparator as in the first run:
+
+::
+
+   signoff sim crossings/crossings.toml powerdown --corner tt_cold,ss_cold_high,ss_passive_bcs --schematic
+
+It gave 0.0038 uA at tt_cold, 0.0020 uA at ss_cold_high and 0.0008 uA
+at ss_passive_bcs, with every park level met. These currents are a few
+nA, so the bench lists analog_current_ua in as_printed, which tells
+signoff that such a small figure is right in uA.
 
 4.2 Trim reach at ss_passive_bcs
 --------------------------------

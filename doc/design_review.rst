@@ -170,3 +170,69 @@ shortest bench that shows it.
      - The row calibration_shift holds the shift between 0.7 and 0.8
        steps: 0.74, 0.73 and 0.78 at tt, ss and ff. calibrate gives at
        most 0.99 mV after trim over 30 samples at each corner.
+
+3. Findings of the review of the converter on transistors
+=========================================================
+
+The converter on transistors was reviewed once it converted at every
+corner. Each finding is listed with the run or test that now covers it.
+Figures of the extracted comparator come from the CI run of
+``signoff run signoff/cisar.toml`` and ``signoff run
+signoff/comparator.toml`` on 2026-12-22 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - convert ran without mismatch, so its search ended at code 32 at
+       every corner and the mid-scale row said nothing about a trim
+       that corrected a real offset.
+     - Two project rows, midscale_error_mismatch and
+       dc_linearity_mismatch, run convert with the kit's mismatch,
+       two fixed-seed samples at ss and at ff. ``make convert-mc``
+       runs a larger set outside CI.
+     - CI: @CONVERT_MC@
+   * - 2
+     - The trim reach at ss was 3.80 sigma against the plan's 4.5.
+     - A tail that limits the current (second attempt) gave 4.80 on
+       the schematic. On the extracted comparator the same sizes give
+       2.99, because the wiring dilutes the unit. A third attempt met
+       the reach on the extracted netlist (4.62) and missed the offset
+       row at ff with 2.42 mV after trim, so the second attempt's sizes
+       stay.
+     - trim_sweep in CI (trim_reach_slow, open in signoff/pending with
+       @REACH@). The three attempts are notes in doc/notes.
+   * - 3
+     - A calibrate sample cost 56 s of CPU against the plan's 30 s,
+       and the extracted comparator holds every finger as a device.
+     - The first probe starts at 4 mV and takes 8 strobes, the second
+       takes 10. The step limit is 0.25 ns, the largest that ran every
+       sample at ss. The cal and trim lines come through 100 ohm.
+       layout/reduce.py merges the extraction's parallel fingers (84
+       devices against 220).
+     - CI log, CPU seconds by bench: @CAL_CPU@. The 30 s target is
+       @CAL_MET@.
+   * - 4
+     - resolve ran at code 32 only, while the wake trim leaves the
+       comparator anywhere from code 7 to 56 at ss.
+     - resolve takes the trim code as a parameter (``--at
+       trim_code=N``).
+     - ``signoff sim signoff/cisar.toml resolve --corner ss --at
+       trim_code=1,7,32,56,62`` on the extracted comparator: 4.851 ns to
+       4.857 ns. The time moves by under 1 %, so no row is added.
+   * - 5
+     - The trim-polarity fault was planned in the controller and aimed
+       at a 30-sample row.
+     - tests/faults/trim_polarity.patch wires the trim banks to the
+       opposite preamp outputs in circuits/comparator.sp. Every bench
+       simulates the drawn comparator, so the netlist slip shows as a
+       layout that no longer matches its schematic.
+     - signoff/comparator.toml, [[fault]] trim_polarity on lvs: caught
+       in CI. The layout fault (one input-pair finger off its strap,
+       tests/faults/layout_pair_finger.patch) is caught by the same
+       check.

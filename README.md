@@ -29,7 +29,8 @@ decisions, and power_gate parks every analog block while pd is high.
 | bootstrap_switch | circuits/bootstrap_switch.sp | gate-bootstrapped NMOS switch, k of 0.84 |
 | dac_switch | circuits/dac_switch.sp | break-before-make bottom-plate switch to vref, vcm or vrefn |
 | cdac_half | circuits/cdac_half.sp | split merged-capacitor-switching DAC, 47 cap_cmim units of 41.4 fF |
-| comparator | circuits/comparator.sp | integrating preamp, gain stage, latch, SR latch, 6-bit MOS-gate trim and a 0.75-unit calibration capacitor |
+| comparator | circuits/comparator.sp | integrating preamp, gain stage, latch, SR latch, 6-bit MOS-gate trim and a 0.75-unit calibration capacitor; drawn by layout/comparator.py |
+| comparator_pair | circuits/comparator_pair.sp | input pair and current-limiting tail of the preamp |
 | power_gate | circuits/power_gate.sp | park and park_b from pd |
 | ctrl_buffer | circuits/ctrl_buffer.sp | driver on vdda for each controller output |
 | cisar | circuits/cisar.sp | top level, with the controller under d_cosim |
@@ -82,32 +83,46 @@ Two commands serve the design:
 
 ```
 make convert            # the whole converter at tt, 1.2 V, 27 C: five codes and their errors
-make test               # what CI runs: pytest, signoff run on signoff/cisar.toml, then signoff/pending
+make test               # what CI runs: pytest, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
 `make convert` takes about 7 minutes of CPU. It exits non-zero for now,
 because the model_agreement row reads a figure that only the model will
 give (signoff/pending). `make convert CORNER=ss VDD=1.08 TEMP=-40` runs
-another corner, and `make cal-mc CORNER=ff TEMP=125` runs the 30-sample
-calibrate set and prints the offset before and after trim. `make plots`
-writes doc/plots/residue.png from the convert record that `make test`
-leaves at typical.
+another corner. The other targets are listed in the following table.
+
+| Target | What it runs |
+|---|---|
+| `make comp-layout pex` | draws the comparator (build/layout/comparator.gds), runs KLayout DRC and netgen LVS through signoff, extracts it with Magic and reruns the resolve bench at ss on the extraction |
+| `make cal-mc CORNER=ff TEMP=125` | the 30-sample calibrate set, with the offset before and after trim |
+| `make convert-mc MC_SAMPLES=8` | the whole converter with mismatch at ss and ff, outside CI |
+| `make crossings` | every block bench at the six corner crossings (doc/crossings.rst), outside CI |
+| `make plots` | doc/plots/residue.png from the convert record that `make test` leaves at typical |
+
+`make all` builds the controller's cosimulation library, the Python
+environment, the comparator layout and its extraction. Every bench that
+holds the comparator simulates that extraction, Magic's netlist with
+its parallel fingers merged by layout/reduce.py
+(build/extracted/comparator_reduced.spice). signoff/comparator.toml
+checks the layout and judges resolve_1mv on it alone.
 
 `.ci/run` installs what is missing, builds, and runs `make test`'s steps,
-then prints the CPU seconds of each bench. Its sign-off run takes about
-17 minutes on 8 cores.
+then prints the CPU seconds of each bench. @CI_TIME@
 
 The project needs ngspice 45 with the kit's OSDI models, Verilator
-(through `ngspice vlnggen`), Python 3 with venv, and `signoff`, the
-sign-off tool. `signoff run` judges every row of the specification at
-every corner. Its last line is the verdict: only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, with its figure and reason.
+(through `ngspice vlnggen`), Magic, netgen, a Python with the klayout
+module and the kit's PCells (PYTHON_EXE, or KLAYOUT_PYTHON), Python 3
+with venv, and `signoff`, the sign-off tool. `signoff run` judges every
+row of the specification at every corner. Its last line is the verdict:
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending, with its figure and reason.
 
 ## 4. Documents
 
 doc/design_review.rst holds the review findings with the runs that cover
-them, and doc/notes/ one note for each design failure met, with its
-cause and fix. doc/plots/residue.png, written by doc/plots/residue.py
-from a convert record, shows the top-plate residue halving at each
-decision.
+them, doc/crossings.rst the corner crossings, and doc/notes/ one note for
+each design failure met, with its cause and fix. doc/plots/residue.png,
+written by doc/plots/residue.py from a convert record, shows the
+top-plate residue halving at each decision, and
+doc/plots/comparator_layout.png, written by layout/plot.py, shows the
+drawn comparator.

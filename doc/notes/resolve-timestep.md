@@ -19,3 +19,8 @@ of the step limit, so a larger limit gives up sooner.
 **Fix.** The resolve and trim_sweep benches limit their step to 0.2 ns
 and the calibrate bench to 0.25 ns. Its 30 samples at ss then ran to
 the end.
+
+In CI, sample 25 of the 30 at ss still stopped at 3.02 us with the
+0.25 ns limit, so offset_after_cal_corners and trim_code_in_range stand
+open at ss until the stop is traced. The locked row's 30 samples at
+typical ran.
