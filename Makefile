@@ -65,7 +65,7 @@ convert: all
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) convert --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
 # The whole converter with mismatch at the corners of its mismatch
-# rows, outside CI. Each sample is a whole convert run, about 8
+# rows, outside CI. Each sample is a whole convert run, 8 to 15
 # minutes of CPU.
 MC_CORNERS ?= ss,ff
 MC_SAMPLES ?= 8

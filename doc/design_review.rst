@@ -101,8 +101,9 @@ to later work, it says so, and signoff/pending lists it.
        once the extracted preamp has an offset.
      - resolve finds the trip point first, then drives trip ± 1 mV, and
        a wrong decision fails.
-     - resolve at ss: 2.86 ns on the schematic. The run on the extracted
-       comparator comes with the layout (later work).
+     - resolve at ss: 2.86 ns on the first schematic, 4.857 ns on the
+       extracted comparator (signoff/comparator.toml, which ends
+       SIGNOFF PASS).
    * - 8
      - medium
      - The model took its offset from mismatch samples while convert is
@@ -196,7 +197,7 @@ signoff/comparator.toml`` on 2026-12-22 unless another run is named.
        dc_linearity_mismatch, run convert with the kit's mismatch,
        two fixed-seed samples at ss and at ff. ``make convert-mc``
        runs a larger set outside CI.
-     - CI: @CONVERT_MC@
+     - CI: at ss, samples 1 and 2 reached trim codes 40 and 32, with mid-scale errors of +0.008 and -0.158 LSB and fit errors of 0.29 and 0.33 LSB; at ff, codes 38 and 32, +0.148 and -0.044 LSB, and 1.40 and 0.82 LSB. A larger set with ``make convert-mc`` was not run.
    * - 2
      - The trim reach at ss was 3.80 sigma against the plan's 4.5.
      - A tail that limits the current (second attempt) gave 4.80 on
@@ -206,7 +207,7 @@ signoff/comparator.toml`` on 2026-12-22 unless another run is named.
        row at ff with 2.42 mV after trim, so the second attempt's sizes
        stay.
      - trim_sweep in CI (trim_reach_slow, open in signoff/pending with
-       @REACH@). The three attempts are notes in doc/notes.
+       2.98). The three attempts are notes in doc/notes.
    * - 3
      - A calibrate sample cost 56 s of CPU against the plan's 30 s,
        and the extracted comparator holds every finger as a device.
@@ -215,8 +216,8 @@ signoff/comparator.toml`` on 2026-12-22 unless another run is named.
        sample at ss. The cal and trim lines come through 100 ohm.
        layout/reduce.py merges the extraction's parallel fingers (84
        devices against 220).
-     - CI log, CPU seconds by bench: @CAL_CPU@. The 30 s target is
-       @CAL_MET@.
+     - CI log, CPU seconds by bench: calibrate took 3349 s in 90 runs, 37 s a sample with all 8 cores busy, against 56 s before; the whole CI run took 27 minutes. The 30 s target is
+       not met. One sample at ss of the 90 stopped on 'timestep too small' and is listed in signoff/pending.
    * - 4
      - resolve ran at code 32 only, while the wake trim leaves the
        comparator anywhere from code 7 to 56 at ss.
