@@ -89,8 +89,8 @@ save v(pd) v(clk) v(vdda) i(vvdda) i(vvref)
 + v(xdut.topp) v(xdut.topn) v(xdut.lsbp) v(xdut.lsbn)
 + v(xdut.xsample_p.gate) v(xdut.xsample_n.gate) v(xdut.strobe)
 + v(xdut.xcompare.evaluate) v(xdut.outp) v(xdut.outn) v(xdut.park)
-* tpd, 4 cycles, 1.5 us
-tran 0.25n 4350n
+* tpd, 4 cycles, 1.5 us; the step limit is the converter bench's
+tran 0.25n 4350n 0 1n
 
 * ------------------------------------------------------------------
 * Park levels, 1 us after the clock stops

@@ -21,6 +21,13 @@ and the calibrate bench to 0.25 ns. Its 30 samples at ss then ran to
 the end.
 
 In CI, sample 25 of the 30 at ss still stopped at 3.02 us with the
-0.25 ns limit, so offset_after_cal_corners and trim_code_in_range stand
-open at ss until the stop is traced. The locked row's 30 samples at
-typical ran.
+0.25 ns limit, 3.8 ns after a strobe of the second probe, with a step
+of 3e-22 s and no node named. Its deck, run again by itself, stopped at
+the same instant. Each of three changes let it run through, with the
+same trim code (44) and an offset after trim within 0.01 uV of the
+others: a 1 Tohm shunt on every node (rshunt), abstol of 10 pA, and a
+0.2 ns step limit. The calibrate bench now sets rshunt=1e12, which
+costs no CPU time. All 30 samples at ss then ran, with the same worst
+offset after trim as before (0.303 mV) and trim codes 9 to 49
+(`signoff sim signoff/cisar.toml calibrate --corner ss --samples 30`,
+2026-12-23).
