@@ -20,7 +20,7 @@ REDUCED := $(BUILD)/extracted/comparator_reduced.spice
 # The layout scripts need the klayout module and the kit's PCells.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all cosim venv convert convert-mc cal-mc comp-layout pex crossings plots test pytest signoff clean
+.PHONY: all cosim venv convert convert-mc cal-mc model comp-layout pex crossings plots datasheet test pytest signoff clean
 
 all: cosim venv $(REDUCED)
 
@@ -62,7 +62,7 @@ $(PYTHON): requirements.txt
 # ------------------------------------------------------------------
 
 convert: all
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) convert --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0 --at vdd=$(VDD) --at temp=$(TEMP)
 
 # The whole converter with mismatch at the corners of its mismatch
 # rows, outside CI. Each sample is a whole convert run, 8 to 15
@@ -79,6 +79,11 @@ cal-mc: VDD = 1.32
 cal-mc: all
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) calibrate --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples $(SAMPLES)
 
+# The model fitted to one corner's block runs, at that corner's own
+# supply and temperature
+model: all
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) model --corner $(CORNER)
+
 # Comparator layout: KLayout DRC and netgen LVS, then the Magic
 # extraction and the resolve bench on the extracted netlist.
 comp-layout: $(LAYOUT) venv
@@ -87,16 +92,24 @@ comp-layout: $(LAYOUT) venv
 pex: $(REDUCED) venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(COMPARATOR_CONFIG) resolve --corner ss
 
-# Corner crossings, outside CI: about 1.5 hours of CPU on two cores.
-crossings: all
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff run crossings/crossings.toml -j 2 --out $(BUILD)/crossings
+# Corner crossings, outside CI: about 3 hours of CPU.
+CROSSINGS_CORES ?= 2
 
-# The residue plot from a convert record, by default the one that
-# make test's sign-off run leaves at typical.
-RUN ?= $(BUILD)/signoff/cisar/spec/convert/tt
+crossings: all
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run crossings/crossings.toml -j $(CROSSINGS_CORES) --out $(BUILD)/crossings
+
+# The datasheet's plots and the datasheet itself, from the records and
+# figures that make test's sign-off run leaves
+SPEC := $(BUILD)/signoff/cisar/spec
 
 plots: venv
-	$(PYTHON) doc/plots/residue.py $(RUN)
+	$(PYTHON) doc/plots/residue.py $(SPEC)/convert/tt
+	$(PYTHON) doc/plots/wake.py $(SPEC)/convert/tt
+	$(PYTHON) doc/plots/model.py $(SPEC)/model/tt
+	$(PYTHON) doc/plots/offset.py $(SPEC)/values.csv
+
+datasheet: plots
+	$(PYTHON) doc/datasheet.py $(BUILD)/signoff doc/datasheet.md
 
 # ------------------------------------------------------------------
 # Tests

@@ -71,7 +71,7 @@ sreset    top  cm  reset  0  reset_switch
 * Switch under test
 * ------------------------------------------------------------------
 
-xswitch   in  top  track  pd  vdda  vss  bootstrap_switch
+xswitch   in  top  cm  track  pd  vdda  vss  bootstrap_switch
 
 * The bootstrap capacitor starts empty to show recharge on wake.
 .ic v(xswitch.boot_top)=0 v(xswitch.boot_bottom)=0
@@ -81,7 +81,8 @@ set num_threads=1
 save v(source) v(in) v(top) v(vdda) v(vss) v(track) v(pd) i(vsupply)
 save v(xswitch.gate) v(xswitch.boot_top) v(xswitch.boot_bottom)
 save v(xswitch.pass) v(xswitch.clamp) v(xswitch.pd_b) v(xswitch.enable)
-save v(xswitch.enable_b) v(xswitch.stack)
+save v(xswitch.enable_b) v(xswitch.stack) v(xswitch.middle) v(cm)
++ v(xswitch.settled) v(xswitch.tie) v(xswitch.tie_p)
 tran 0.05n 10350n
 
 * ------------------------------------------------------------------
@@ -180,11 +181,11 @@ print supply_uw gate_pd_v pd_current_na
 * ------------------------------------------------------------------
 
 * Every device of the cell with its drain, gate, source and bulk nodes.
-set device = ( xpd_p xpd_n xnand_p1 xnand_p2 xnand_n1 xnand_n2 xen_p xen_n xcharge xbottom xpass xpull xkick xfollow xinput xmain xcascode xdischarge )
-set drain  = ( xswitch.pd_b xswitch.pd_b xswitch.enable_b xswitch.enable_b xswitch.enable_b xswitch.stack xswitch.enable xswitch.enable xswitch.boot_top xswitch.boot_bottom xswitch.gate xswitch.pass xswitch.pass xswitch.pass in in xswitch.gate xswitch.clamp )
-set gate   = ( pd pd track xswitch.pd_b track xswitch.pd_b xswitch.enable_b xswitch.enable_b xswitch.gate xswitch.enable_b xswitch.pass xswitch.enable xswitch.enable xswitch.gate xswitch.gate xswitch.gate vdda xswitch.enable_b )
-set source = ( vdda vss vdda vdda xswitch.stack vss vdda vss vdda vss xswitch.boot_top vdda xswitch.boot_bottom xswitch.boot_bottom xswitch.boot_bottom top xswitch.clamp vss )
-set bulk   = ( vdda vss vdda vdda vss vss vdda vss xswitch.boot_top vss xswitch.boot_top vdda vss vss vss vss vss vss )
+set device = ( xpd_p xpd_n xnand_p1 xnand_p2 xnand_n1 xnand_n2 xen_p xen_n xcharge xbottom xpass xpull xkick xfollow xinput xmain_in xmain_top xtie xsettle_p xsettle_n xtie_p1 xtie_p2 xtie_n1 xtie_n2 xcascode xdischarge )
+set drain  = ( xswitch.pd_b xswitch.pd_b xswitch.enable_b xswitch.enable_b xswitch.enable_b xswitch.stack xswitch.enable xswitch.enable xswitch.boot_top xswitch.boot_bottom xswitch.gate xswitch.pass xswitch.pass xswitch.pass in in xswitch.middle xswitch.middle xswitch.settled xswitch.settled xswitch.tie_p xswitch.tie xswitch.tie xswitch.tie xswitch.gate xswitch.clamp )
+set gate   = ( pd pd track xswitch.pd_b track xswitch.pd_b xswitch.enable_b xswitch.enable_b xswitch.gate xswitch.enable_b xswitch.pass xswitch.enable xswitch.enable xswitch.gate xswitch.gate xswitch.gate xswitch.gate xswitch.tie xswitch.enable_b xswitch.enable_b xswitch.enable xswitch.settled xswitch.enable xswitch.settled vdda xswitch.enable_b )
+set source = ( vdda vss vdda vdda xswitch.stack vss vdda vss vdda vss xswitch.boot_top vdda xswitch.boot_bottom xswitch.boot_bottom xswitch.boot_bottom xswitch.middle top cm vdda vss vdda xswitch.tie_p vss vss xswitch.clamp vss )
+set bulk   = ( vdda vss vdda vdda vss vss vdda vss xswitch.boot_top vss xswitch.boot_top vdda vss vss vss vss vss vss vdda vss vdda vdda vss vss vss vss )
 
 let vmax_gd_v = 0
 let vmax_gs_v = 0
@@ -199,7 +200,7 @@ set worst_jb = none
 * The forced initial state of the first nanoseconds is left out.
 let settled = time gt 100e-9
 let index = 1
-while index <= 18
+while index <= 26
   let vd = v($drain[$&index])
   let vg = v($gate[$&index])
   let vs = v($source[$&index])

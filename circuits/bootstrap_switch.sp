@@ -2,7 +2,7 @@
 * bootstrap_switch.sp  gate-bootstrapped input sampling switch
 * ------------------------------------------------------------------
 
-.subckt bootstrap_switch vin top track pd vdda vss
+.subckt bootstrap_switch vin top vcm track pd vdda vss
 
 * ------------------------------------------------------------------
 * Control decode
@@ -36,18 +36,16 @@ xen_n     enable   enable_b vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad
 
 * The bottom plate (Metal5) faces boot_bottom, which is driven from
 * vin or vss, so its parasitic does not lower the bootstrap ratio.
-* 9.4u x 9.4u: 133 fF, sets k with the gate node below
-xboot     boot_top boot_bottom  cap_cmim w=9.4u l=9.4u
+* 13u x 13u: 254 fF, sets k with the gate node below
+xboot     boot_top boot_bottom  cap_cmim w=13u l=13u
 
 * Bootstrap ratio, gate node counted (gate, boot_top and their wells)
-*   Cboot          133 fF   9.4u x 9.4u at 1.5 fF/um2
-*   Cgate_node      26 fF   devices 16 fF, wire and well estimates 10 fF
-*   k = 133 / (133 + 26) = 0.84
-* Cgate_node is backed out of the gate lift at vin = 0 in the bootstrap
-* testbench, which reads k = 0.838 at tt, 0.851 at ss and 0.841 at ff.
+*   Cboot          254 fF   13u x 13u at 1.5 fF/um2
+*   Cgate_node      48 fF   devices 38 fF, wire and well estimates 10 fF
+*   k = 254 / (254 + 48) = 0.84
 
 * bottom-plate parasitic, estimate 7 % of Cboot
-cplate    boot_bottom vss  9f
+cplate    boot_bottom vss  18f
 * wire estimates
 cwire_top boot_top    vss  3f
 cwire_bot boot_bottom vss  3f
@@ -81,9 +79,40 @@ xinput    vin      gate     boot_bottom vss      sg13_lv_nmos w=2u l=0.13u as=0.
 * Sampling switch
 * ------------------------------------------------------------------
 
-* 6u: time constant spreads 0.28 ns over vin = 0 to 0.9 V at ss
-* (0.5 ns allowed), narrower than that adds charge injection
-xmain     vin      gate     top         vss      sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Two devices in series, their middle node tied to vcm in hold. A lone
+* device with its input pin near 0 V leaked up to 33 nA out of the top
+* plate at ff and 125 C, as its gate-source voltage in hold was zero.
+* The device on the top plate now sees -0.45 V once the plate is near
+* vcm.
+* 8u each: twice 0.75 of the single 6u device's resistance
+xmain_in  vin      gate     middle      vss      sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 8u: as the input device
+xmain_top middle   gate     top         vss      sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 1u: sets the middle node's few fF to vcm within a few ns of hold
+xtie      middle   tie      vcm         vss      sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cwire_m   middle   vss  2f
+
+* The tie must wait until both series devices are off. Tied at the fall
+* of track, it pulled the middle node to vcm while the top device still
+* conducted, and the sampled error grew with the input (THD of -53 dBc
+* at ff). tie = not enable and not settled, where settled follows
+* enable_b through a slow inverter, so the tie opens at once when
+* tracking starts and closes a few ns into hold.
+* 0.5u: pulls settled up as tracking starts
+xsettle_p settled  enable_b vdda        vdda     sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.5u x 2u: weak pull-down, with the capacitor below about 2 ns at ff
+xsettle_n settled  enable_b vss         vss      sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 4u x 4u: 24 fF of delay load
+xdelay    settled  vss      cap_cmim w=4u l=4u
+* tie nor, minimum logic
+* 0.5u: series pair of the nor
+xtie_p1   tie_p    enable   vdda        vdda     sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.5u: series pair of the nor
+xtie_p2   tie      settled  tie_p       vdda     sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.5u: minimum logic
+xtie_n1   tie      enable   vss         vss      sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.5u: minimum logic
+xtie_n2   tie      settled  vss         vss      sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------
 * Gate discharge
@@ -91,9 +120,9 @@ xmain     vin      gate     top         vss      sg13_lv_nmos w=6u l=0.13u as=2.
 
 * The cascode keeps the discharge device under vdda while gate sits
 * near vin + vdda.
-* 1u: gate falls in about 1 ns at the end of tracking
-xcascode  gate     vdda     clamp       vss      sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1u: matches the cascode
-xdischarge clamp   enable_b vss         vss      sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2u: gate falls in about 1 ns at the end of tracking
+xcascode  gate     vdda     clamp       vss      sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2u: matches the cascode
+xdischarge clamp   enable_b vss         vss      sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends bootstrap_switch

@@ -2,9 +2,11 @@
 * cdac_half.sp  one side of the split MCS capacitor DAC
 * ------------------------------------------------------------------
 
-* Cu is a cap_cmim of 5.2 um x 5.2 um, 41.4 fF at typical (1.5 fF/um2
-* over 27.04 um2 plus 40 aF/um over 20.8 um), so Ctot = 32 Cu = 1.32 pF.
-* The bridge of 5.37 um x 5.37 um is 16/15 of the unit area (44.1 fF).
+* Cu is a cap_cmim of 5.2 um x 5.2 um, 40.6 fF at typical (1.5 fF/um2
+* over 27.04 um2; the kit's perimeter term is 40e-18 F/m and adds
+* nothing), so Ctot = 32 Cu = 1.30 pF. The model's sampling run reads
+* 1.32 pF on each top plate with its switches and comparator at tt.
+* The bridge of 5.37 um x 5.37 um is 16/15 of the unit area (43.3 fF).
 *
 * Top-plate parasitic Cp, counted against 4 % of Ctot (53 fF):
 *   comparator input, outside this cell       15   fF

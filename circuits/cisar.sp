@@ -15,8 +15,8 @@
 * Sampling switches
 * ------------------------------------------------------------------
 
-xsample_p  vinp  topp  track  park  vdda  vss  bootstrap_switch
-xsample_n  vinn  topn  track  park  vdda  vss  bootstrap_switch
+xsample_p  vinp  topp  vcm  track  park  vdda  vss  bootstrap_switch
+xsample_n  vinn  topn  vcm  track  park  vdda  vss  bootstrap_switch
 
 * ------------------------------------------------------------------
 * DAC halves

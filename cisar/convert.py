@@ -8,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+from cisar import blocks
 from cisar.dc import dc_errors, ideal_code
+from cisar.model import predict_dc_codes
 from cisar.waveform import RecordError, crossings, print_figures, read_table, value_at
 
 COLUMNS = [
@@ -20,6 +22,7 @@ COLUMNS = [
 CONVERSIONS = 5
 NOMINAL = [64, 288, 512, 736, 960]   # the codes whose centres the bench applies
 SETTLE = 20e-9      # data and trim are read this long after their strobe
+BEFORE_HOLD = 2e-9  # the input is read this long before track falls
 RAIL = 0.1          # a decided output is within 10 % of vdda of its rail
 
 
@@ -33,6 +36,7 @@ def decided(outp, outn, vdda):
 
 
 def analyse(record, vref):
+    """Figures of the record, with the held inputs and their codes."""
     time = record["time"]
     half_vddd = float(np.median(record["vddd_pin"])) / 2
     vdda = float(np.median(record["vdda_source"]))
@@ -68,13 +72,14 @@ def analyse(record, vref):
     first = first[:CONVERSIONS]
 
     codes = np.round(value_at(time, record["code"], first + SETTLE))
+    # The switch's turn-off kicks the pins through the source resistance.
     held = np.array([track_end[track_end < instant][-1] for instant in first])
-    vdiff = value_at(time, record["vdiff"], held)
+    vdiff = value_at(time, record["vdiff"], held - BEFORE_HOLD)
     errors = dc_errors(vdiff, codes, lsb)
 
     # named after the planned code nearest to each held input
-    for held_code, code, error in zip(ideal_code(vdiff, lsb), codes, errors["error_lsb"]):
-        nominal = NOMINAL[int(np.argmin(np.abs(np.array(NOMINAL) - held_code)))]
+    names = [NOMINAL[int(np.argmin(np.abs(np.array(NOMINAL) - held_code)))] for held_code in ideal_code(vdiff, lsb)]
+    for nominal, code, error in zip(names, codes, errors["error_lsb"]):
         figures[f"code_{nominal}"] = int(code)
         figures[f"error_lsb_{nominal}"] = float(error)
     figures["fit_error_lsb"] = errors["fit_error_lsb"]
@@ -107,22 +112,33 @@ def analyse(record, vref):
     figures["decisions"] = int(edges.size)
     figures["undecided"] = int(np.sum(~settled))
 
-    return figures
+    return figures, names, vdiff, codes
 
 
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
         vref = float(os.environ["SIGNOFF_VREF"])
     except KeyError as name:
         print(f"convert: {name} is not set, run through signoff", file=sys.stderr)
         return 1
+
     try:
+        blocks.simulate([blocks.Run("run", blocks.BENCHES / "convert.sp")], folder, header, netlist)
         record = read_table(folder / "convert.dat", COLUMNS)
-        figures = analyse(record, vref)
-    except (RecordError, ValueError) as problem:
+        figures, names, vdiff, codes = analyse(record, vref)
+
+        # the model's codes from this corner's block runs, at the trim code reached
+        predicted = predict_dc_codes(folder, header, netlist, vdiff, figures["trim_code"])
+    except (blocks.SimulationError, RecordError, ValueError) as problem:
         print(f"convert: {problem}", file=sys.stderr)
         return 1
+
+    for nominal, code in zip(names, predicted):
+        figures[f"model_code_{nominal}"] = int(code)
+    figures["model_error_lsb"] = float(np.max(np.abs(np.asarray(predicted) - codes)))
     print_figures(figures)
     return 0
 

@@ -217,7 +217,10 @@ signoff/comparator.toml`` on 2026-12-22 unless another run is named.
        layout/reduce.py merges the extraction's parallel fingers (84
        devices against 220).
      - CI log, CPU seconds by bench: calibrate took 3349 s in 90 runs, 37 s a sample with all 8 cores busy, against 56 s before; the whole CI run took 27 minutes. The 30 s target is
-       not met. One sample at ss of the 90 stopped on 'timestep too small' and is listed in signoff/pending.
+       not met. One sample at ss of the 90 stopped on 'timestep too small'. A node
+       shunt of 1 Tohm in the calibrate bench let it run, and all 90 samples
+       then ran (``signoff sim signoff/cisar.toml calibrate --samples 30``
+       at tt, ss and ff, 2026-12-23).
    * - 4
      - resolve ran at code 32 only, while the wake trim leaves the
        comparator anywhere from code 7 to 56 at ss.
@@ -237,3 +240,61 @@ signoff/comparator.toml`` on 2026-12-22 unless another run is named.
        in CI. The layout fault (one input-pair finger off its strap,
        tests/faults/layout_pair_finger.patch) is caught by the same
        check.
+
+4. Findings of the review of the model
+======================================
+
+The model was reviewed against the converter on transistors before it
+was built. Each finding is listed with the run that now covers it.
+Figures come from ``signoff sim signoff/cisar.toml`` runs of the
+benches named, on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - The gain error was +1.79 % at tt, while the top-plate
+       attenuation alone was taken to give +2.8 %, so a model with
+       attenuation only would miss code 64 by several LSB.
+     - The model names each gain term with the block run that gives
+       it: attenuation, bridge weight and kickback from model_dac,
+       sampling from model_sampling, hold leakage from model_leak. The
+       +2.8 % came from the load estimates of the dac_step bench; with
+       the extracted comparator and the switches on the top plates the
+       attenuation gives +2.13 % at tt, and sampling takes off 0.12 %.
+     - convert prints model_error_lsb (model_agreement): 0 LSB at tt,
+       1 LSB at ss and at ff. The model bench prints every gain term.
+   * - 2
+     - A sampling error fitted from a static DC curve misses the
+       distortion of a near-Nyquist input.
+     - model_sampling drives both bootstrap switches with a sine of
+       -0.5 dBFS near Nyquist through 200 ohm, and the model fits the
+       held error against input and slope, with a time constant that
+       depends on the input.
+     - model bench: time-constant spread 0.12 ns at tt, 0.33 ns at ss
+       and 1.32 ns at ff; sampling THD -69.0, -74.8 and -65.5 dBc.
+   * - 3
+     - A model that reads cached results or typed constants is not
+       this circuit's model.
+     - Each model parameter is a figure of a block run of the same
+       bench run, at the same corner and sample, from
+       $SIGNOFF_HEADER and $SIGNOFF_NETLIST. convert runs the block
+       runs of its own prediction. Unit counts come from the netlist
+       and the capacitor mismatch from the kit's model files.
+     - model and convert benches in CI; each block run's deck and log
+       are in the run folder.
+   * - 4
+     - Found by the model: at ff and 125 C the off sampling switch
+       leaked up to 33 nA out of its top plate when its input pin was
+       near 0 V, and the SNDR was 53.9 dB with 11 missing codes.
+     - The main switch is two devices in series whose middle node is
+       tied to vcm a few ns into hold (note "SNDR at ff lost to
+       sampling-switch leakage in hold").
+     - model bench: SNDR 59.7 dB at tt, 60.3 dB at ss and 57.6 dB at
+       ff against 56 dB, with no missing code. The bridge-size fault
+       (tests/faults/bridge_size.patch) is caught on sndr_nyquist.

@@ -1,6 +1,6 @@
 # Test cases
 
-The cases below are written by the project. The two records are the
+The cases below are written by the project. The convert and calibrate records are the
 first lines of real bench records, cut inside a line as a killed run
 leaves them.
 
@@ -11,3 +11,5 @@ leaves them.
 | convert_truncated.dat | the first lines of a convert record at tt, cut inside a line |
 | calibrate_truncated.dat | the first 600 bytes of a calibrate record at tt, cut inside a line |
 | fingers.spice | a netlist in Magic's form with two fingers of one device, one drawn the other way round, a device of another length and a shorted dummy |
+| sine_truncated.txt | the first 100 codes of a 4096-point sine record, cut inside a line |
+| ramp_garbled.txt | a 2000-code ramp record with one line that is not a number (line 1001) |
