@@ -301,7 +301,7 @@ TRIM_SEARCHES = [(32, 0), (0, 1), (63, 1)]
 class TrimCurve:
     """Trip point against trim code, straight between measured codes.
 
-    Raising the code lowers the trip point. With cal high the half-unit
+    Raising the code lowers the trip point. With cal high the calibration
     capacitor shifts it by the measured amount.
     """
 

@@ -316,7 +316,7 @@ module cisar_ctrl_tb;
         real residual = trip_mv(trim, 1'b0);
         if (trim == 6'd0 || trim == 6'd63) return;
         if (scenario == IDEAL)
-            check(TRIMS, residual >= -step_mv / 2.0 - 1e-9 && residual < step_mv / 2.0 + 1e-9,
+            check(TRIMS, residual >= -cal_shift_mv - 1e-9 && residual < step_mv - cal_shift_mv + 1e-9,
                   $sformatf("residual %0.3f mV at code %0d, step %0.3f mV", residual, trim, step_mv));
         else if (scenario == QUIET)
             check(TRIMS, residual > -step_mv && residual < step_mv,
@@ -501,7 +501,8 @@ module cisar_ctrl_tb;
         step_mv = kind == IDEAL ? 0.6 : draw_between(0.34, 0.93);
         for (int b = 0; b < 6; b++)
             trim_weight_mv[b] = step_mv * (2.0 ** b) * (kind == IDEAL ? 1.0 : 1.0 + draw_between(-0.003, 0.003));
-        cal_shift_mv = step_mv / 2.0;
+        // 1.5 units of calibration capacitor, as in the comparator
+        cal_shift_mv = 0.75 * step_mv;
 
         // offsets within the 31 steps each way
         if (kind == IDEAL) offset_mv = draw_between(-25.0, 25.0) * step_mv;

@@ -14,8 +14,9 @@ PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/cisar.toml logic --out /tmp/l
 cisar_ctrl_tb.sv holds the controller, a behavioural DAC and comparator,
 and a reference model. The DAC gives each set bit its own differential
 step. The comparator's trip point starts from an offset, falls as the
-trim code rises from the balanced code 32, and rises by half a step
-while cal is high. Its noise is drawn from a seeded function of the
+trim code rises from the balanced code 32, and rises by 0.75 of a step
+while cal is high, as the comparator's 1.5-unit calibration capacitor
+does. Its noise is drawn from a seeded function of the
 cycle count, so the reference model sees the same noise for the same
 strobe and predicts every output of the controller exactly, cycle by
 cycle. The model runs in four scenarios, listed below.
@@ -34,7 +35,7 @@ prints with their counts before its figures.
 |---|---|
 | outputs cycle by cycle | every output in every cycle against the reference model, strobe also in the clock's high phase |
 | codes against the ideal quantiser | ideal scenario only, random and directed inputs |
-| trim code against the offset | residual within ±0.5 step (ideal) or one step (quiet), and code 63 or 0 for offsets past the range |
+| trim code against the offset | residual within -0.75 to +0.25 step (ideal) or one step (quiet), and code 63 or 0 for offsets past the range |
 | wake after each release | cal_done 31 cycles after the release, 24 cycles of cal with 18 strobes, no valid between the cut and cal_done, first valid 45 cycles after the release, the two codes after it |
 | outputs cleared at once | 1 ns after rst_n falls or pd rises |
 | valid after cal_done | cal_done high in every cycle with valid |
