@@ -26,8 +26,15 @@ of 3e-22 s and no node named. Its deck, run again by itself, stopped at
 the same instant. Each of three changes let it run through, with the
 same trim code (44) and an offset after trim within 0.01 uV of the
 others: a 1 Tohm shunt on every node (rshunt), abstol of 10 pA, and a
-0.2 ns step limit. The calibrate bench now sets rshunt=1e12, which
+0.2 ns step limit. The calibrate bench set rshunt=1e12, which
 costs no CPU time. All 30 samples at ss then ran, with the same worst
 offset after trim as before (0.303 mV) and trim codes 9 to 49
 (`signoff sim signoff/cisar.toml calibrate --corner ss --samples 30`,
 2026-12-23).
+
+The corner crossings, run on the drawn comparator and the series
+sampling switch, stopped the same way in four runs: resolve at tt_hot,
+trim_sweep and dac_step at ss_cold_high, and the sampling block run of
+convert at ss_cold_high, which found no operating point (`make
+crossings`, 2026-12-23). The 1 Tohm shunt now stands in the [spice]
+options of every configuration, so every bench has it.
