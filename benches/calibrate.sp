@@ -142,6 +142,11 @@ xcompare  inp inn strobe cal outp outn trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 t
 cloadp    outp     0  20f   $ adc_bridge and route estimate
 cloadn    outn     0  5f    $ route estimate
 
+* A shunt of 1 Tohm on every node. Without it one sample at ss stopped
+* on 'timestep too small' while the latch resolved a near-trip input,
+* and a 1 pA path moves no figure of this bench.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(acc) v(outp) v(strobe) v(probe) v(cal_done) v(vdda) v(level)

@@ -121,9 +121,7 @@ cbootn topn 0 10f
 .control
 set num_threads=1
 save v(topp) v(topn) v(vdda_src) v(vref_src) i(vvdda) i(vvref)
-* Without a step limit of its own the 0.1 ns print step would bound
-* every step, at four times the CPU time for the same figures.
-tran 0.1n 2.35u 0 0.5n
+tran 0.1n 2.35u
 
 * charge drawn from vdda and vref, and the differential top plate, on
 * a 0.1 ns grid

@@ -10,8 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
-# two ngspice runs at once, one thread each
-PARALLEL = 2
+# four ngspice runs at once, one thread each
+PARALLEL = 4
 
 # lines of an ngspice log that void a run
 FAILURE = re.compile(
@@ -77,7 +77,7 @@ def deck(template, header, netlist, params=None):
 
 
 def simulate(runs, folder, header, netlist):
-    """Write each run's deck into folder and run them, two at a time.
+    """Write each run's deck into folder and run them, four at a time.
 
     Every run must end cleanly, or SimulationError names the first that
     did not.

@@ -67,26 +67,28 @@ rows that those benches feed, and none is narrowed to a corner, so each
 is judged at every crossing. No row takes mismatch samples, so the
 calibrate bench is not run. CI does not run this configuration.
 
-The run was started on 2026-12-22 at 20:40 UTC and ended at 22:06 UTC
-with this command, from the project's root:
+The run was started on 2026-12-23 at 03:19 UTC and ended at 03:47 UTC
+with ``make crossings CROSSINGS_CORES=6``, from the project's root, on
+the drawn comparator (its extraction with merged fingers) and the
+series sampling switch (note "SNDR at ff lost to sampling-switch leakage
+in hold"). Every other block is the schematic, with the estimated wire
+and plate loads of the circuit files. convert now holds the model's
+prediction of its codes, so it prints model_error_lsb at every
+crossing.
 
-::
-
-   PATH=build/venv/bin:$PATH signoff run crossings/crossings.toml -j 2 --out build/crossings
-
-Its verdict was SIGNOFF FAIL, on two rows (section 4). The
-configuration now holds the drawn comparator, so a rerun (make
-crossings) simulates its extraction. Every figure is
-of the schematic (transistors, with the estimated wire and plate loads
-of the circuit files), since no block had an extracted layout then. The
-comparator is the one of the circuit files when the run started, kept
-as build/crossings/netlists/comparator.schematic.spice.
+Its verdict was SIGNOFF FAIL. Four runs stopped on ngspice's 'timestep
+too small' or found no operating point (section 4.1), and trim_reach_slow
+missed at three crossings (section 4.2). The four runs were repeated on
+the same day with ``signoff sim crossings/crossings.toml BENCH --corner
+CROSSING`` and a node shunt of 1 Tohm (rshunt=1e12) in the [spice]
+options, and each ran. Their figures are marked with an asterisk in
+section 3.
 
 3. Results
 ==========
 
 The figures of every row at every crossing are given in the following
-table. An empty cell is a run that gave no figure (section 4.1).
+table. An asterisk marks a figure of a repeated run with the node shunt.
 
 .. list-table::
    :header-rows: 1
@@ -102,23 +104,23 @@ table. An empty cell is a run that gave no figure (section 4.1).
      - ff_passive_wcs
    * - function_corners (% FS)
      - ≤ 3
-     - 0.68
+     - 0.78*
+     - 0.98
+     - 0.88
+     - 0.88
      - 0.98
      - 0.78
-     - 0.78
-     - 0.92
-     - 0.89
    * - dc_linearity (LSB)
      - ≤ 3
+     - 0.00*
      - 0.40
-     - 0.80
+     - 0.30
+     - 0.30
+     - 0.40
      - 0.00
-     - 0.00
-     - 0.31
-     - 0.96
    * - midscale_error (LSB)
      - ±2
-     - 0.00
+     - 0.00*
      - 0.00
      - 0.00
      - 0.00
@@ -126,15 +128,15 @@ table. An empty cell is a run that gave no figure (section 4.1).
      - 0.00
    * - gain_error, reported only (%)
      - none
-     - 1.61
-     - 2.15
+     - 1.79*
+     - 2.14
+     - 2.01
+     - 2.01
+     - 2.14
      - 1.79
-     - 1.79
-     - 2.13
-     - 1.85
    * - wake_to_first_code (us)
      - ≤ 4
-     - 2.84
+     - 2.84*
      - 2.84
      - 2.84
      - 2.84
@@ -142,71 +144,79 @@ table. An empty cell is a run that gave no figure (section 4.1).
      - 2.84
    * - analog_power (uW)
      - ≤ 30
-     - 7.09
-     - 6.72
-     - 5.94
-     - 6.59
-     - 4.30
-     - 9.76
+     - 7.63*
+     - 7.05
+     - 6.38
+     - 6.90
+     - 5.18
+     - 11.06
+   * - model_error_lsb, not a row here (LSB)
+     - ≤ 1 at the corners
+     - 0*
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
    * - powerdown_current (uA)
      - ≤ 5
-     -
-     - 1.42
-     -
+     - 0.0023
+     - 1.43
+     - 0.0045
      - 0.30
-     -
-     - 1.67
-   * - resolve_1mv (ns)
+     - 0.0008
+     - 1.69
+   * - resolve_1mv (ns), extracted
      - ≤ 5
-     - 2.32
-     - 1.15
-     - 1.65
-     - 1.37
-     - 2.77
-     - 1.02
+     - 4.08
+     - 2.01
+     - 2.78
+     - 2.39*
+     - 4.86
+     - 1.77
    * - comparator_noise, stretch (mV rms)
      - ≤ 0.4
-     - 0.13
+     - 0.11
+     - 0.23
+     - 0.12
+     - 0.22
+     - 0.11
      - 0.24
-     - 0.14
-     - 0.24
-     - 0.13
-     - 0.26
-   * - trim_step_fast (mV)
+   * - trim_step_fast (mV), extracted
      - ≤ 1.6
-     - 0.55
-     - 1.22
-     - 0.67
-     - 1.14
-     - 0.45
-     - 1.33
+     - 0.42*
+     - 0.83
+     - 0.50
+     - 0.80
+     - 0.34
+     - 0.93
    * - trim_step_ratio
      - ≤ 1.5
+     - 1.02*
      - 1.02
-     - 1.08
-     - 1.03
-     - 1.08
-     - 1.03
-     - 1.03
+     - 1.02
+     - 1.02
+     - 1.01
+     - 1.02
    * - trim_reach_slow (sigma)
      - ≥ 4.5
-     - 4.91
-     - 10.80
-     - 5.91
-     - 10.08
-     - 3.97, missed
-     - 11.84
+     - 3.70*, missed
+     - 7.36
+     - 4.41, missed
+     - 7.11
+     - 2.98, missed
+     - 8.29
    * - calibration_shift (steps)
      - 0.7 to 0.8
-     - 0.75
-     - 0.75
+     - 0.73*
+     - 0.74
+     - 0.74
      - 0.75
      - 0.77
      - 0.75
-     - 0.77
    * - dac_top_plate_parasitic (% of Ctot)
      - ≤ 4
-     - 2.56
+     - 2.56*
      - 3.11
      - 2.80
      - 2.81
@@ -214,111 +224,62 @@ table. An empty cell is a run that gave no figure (section 4.1).
      - 2.56
    * - bootstrap_gate_drain (V)
      - ≤ 1.65
-     - 1.50
-     - 1.19
-     - 1.36
-     - 1.33
-     - 1.26
-     - 1.44
+     - 1.59
+     - 1.28
+     - 1.45
+     - 1.42
+     - 1.32
+     - 1.54
    * - bootstrap_gate_source (V)
      - ≤ 1.65
-     - 1.52
-     - 1.21
-     - 1.38
-     - 1.34
-     - 1.26
-     - 1.46
+     - 1.59
+     - 1.28
+     - 1.45
+     - 1.42
+     - 1.33
+     - 1.55
 
-The converter gave codes 54 to 57, 283 to 285, 512, 739 to 741 and 967
-to 970 for the centres of codes 64, 288, 512, 736 and 960, with trim
-code 32 and all 68 comparator decisions settled to a rail at every
-crossing. The spread of the outer codes is the gain of the top-plate
-attenuation, which is largest with best-case capacitors.
+The converter reached trim code 33 or 34 and settled all 68 comparator
+decisions to a rail at every crossing. The model's codes were within
+1 LSB of the transistors' at every crossing.
 
 4. Open crossings
 =================
 
-4.1 Power-down current at -40 C
--------------------------------
+4.1 Runs stopped by the simulator
+---------------------------------
 
-The powerdown bench gave no figure at tt_cold, ss_cold_high and
-ss_passive_bcs. ngspice found no operating point ('Transient op failed,
-timestep too small') and the transient never started. The deck starts
-with pd low and rst_n low, and at the operating point the d_cosim
-controller drives all its outputs at 0, so reset is low where the
-controller would hold it high. Both DACs' top plates and LSB nodes are
-then left on capacitors and off switches, whose leakage at -40 C is too
-small to define them. The blocks are not at fault, because the hardware
-holds reset high while rst_n is low.
+Four runs gave no figure: resolve at tt_hot and trim_sweep at
+ss_cold_high stopped on 'timestep too small, trouble with node vdda'
+while the latch resolved, dac_step at ss_cold_high stopped the same way
+at 563 ns, and the sampling block run of convert at ss_cold_high found
+no operating point. With a node shunt of 1 Tohm each of them ran, and
+met every row but trim_reach_slow. The shunt is not kept in the [spice]
+options, because a clean-clone CI run with it stopped three other runs
+at the sign-off corners the same way (trim_sweep at tt, dac_step at ff
+and a DAC block run of a convert sample at ff). Only the calibrate
+bench keeps it, where it let the one stopped sample at ss run (note
+"Comparator benches stopped with 'timestep too small'"). The crossings
+stay open in signoff/pending until these runs pass in one configuration.
 
-The bench needs to start parked, as convert does, with pd high until
-50 ns. rst_n is still released at 100 ns, with pd already low, and pd
-still rises at 2600 ns in the bit cycles. The run.sp of each of the
-three run folders under build/crossings/spec/powerdown was copied with
-only its pd source changed to this line:
+4.2 Trim reach cold
+-------------------
 
-::
-
-   vpd     pd_src   0  pwl(0 {vddd} 50n {vddd} {50n + edge} 0 {tpd} 0 {tpd + edge} {vddd})
-
-Each copy was run on 2026-12-22 with ``ngspice -b run.sp`` and the
-start-up file of build/crossings/spice (SPICE_USERINIT_DIR). Each found
-its operating point and gave the figures of the following table. Every
-park level was met (plates at 0.450 V, bootstrap gates, strobe,
-evaluate and outp below 0.1 uV, outn at vdda). These are plain ngspice
-runs, so they do not stand for the row until signoff repeats them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 14 14
-
-   * - Figure
-     - tt_cold
-     - ss_cold_high
-     - ss_passive_bcs
-   * - analog_current_ua (uA, limit 5)
-     - 0.0042
-     - 0.0022
-     - 0.0009
-   * - park_v (V)
-     - 1.200
-     - 1.320
-     - 1.080
-
-benches/powerdown.sp now starts parked this way, and the three
-crossings were run again through signoff on 2026-12-22 with this
-command, on the schematic comparator as in the first run:
-
-::
-
-   signoff sim crossings/crossings.toml powerdown --corner tt_cold,ss_cold_high,ss_passive_bcs --schematic
-
-It gave 0.0038 uA at tt_cold, 0.0020 uA at ss_cold_high and 0.0008 uA
-at ss_passive_bcs, with every park level met. These currents are a few
-nA, so the bench lists analog_current_ua in as_printed, which tells
-signoff that such a small figure is right in uA.
-
-4.2 Trim reach at ss_passive_bcs
---------------------------------
-
-trim_reach_slow is 3.97 sigma at ss_passive_bcs against a minimum of
-4.5 (trim_sweep). The nominal trim step there is 0.447 mV and the reach
-is 13.9 mV up and 14.3 mV down. The cause is the one found at the ss
-sign-off corner (note "Trim reach at ss, -40 C short of the plan's 4.5
-sigma"). The MOS-gate trim step scales with the preamp's I/gm, which is
-smallest with slow transistors, cold and at 1.08 V, and the trim unit
-is sized for the step limit at ff. The passives move it little, and
-the ss sign-off corner, with worst-case passives, gives 3.80. At
-ss_cold_high the higher supply raises the step to 0.553 mV and the
-reach to 4.91 sigma. The comparator is not changed in this run, and the
-row stands open with its figure.
+trim_reach_slow is 3.70 sigma at ss_cold_high, 4.41 at tt_cold and
+2.98 at ss_passive_bcs against a minimum of 4.5 (trim_sweep). The cause
+is the one found at the ss sign-off corner, where the row stands out of
+reach with the same 2.98 after three recorded attempts (notes "Trim
+reach at ss, -40 C short of the plan's 4.5 sigma" and the two attempts
+after it). The MOS-gate trim step scales with the preamp's I/gm, which
+is smallest with slow transistors, cold and at low supply. The offset
+after trim of the 30 samples at ss holds its limit in the sign-off run,
+so the shortfall is one of margin against the plan's 4.5 sigma.
 
 5. Run time
 ===========
 
-The ngspice analysis time of the convert bench is given in the
-following table, in seconds of CPU, with the machine shared by other
-runs.
+The ngspice analysis time of the convert bench's transient is given in
+the following table, in seconds of CPU, with six runs side by side.
 
 .. list-table::
    :header-rows: 1
@@ -330,9 +291,9 @@ runs.
      - tt_hot
      - ss_passive_bcs
      - ff_passive_wcs
-   * - 1027
-     - 745
-     - 772
-     - 724
-     - 880
-     - 666
+   * - 874
+     - 662
+     - 761
+     - 684
+     - 882
+     - 704

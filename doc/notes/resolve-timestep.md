@@ -36,5 +36,10 @@ The corner crossings, run on the drawn comparator and the series
 sampling switch, stopped the same way in four runs: resolve at tt_hot,
 trim_sweep and dac_step at ss_cold_high, and the sampling block run of
 convert at ss_cold_high, which found no operating point (`make
-crossings`, 2026-12-23). The 1 Tohm shunt now stands in the [spice]
-options of every configuration, so every bench has it.
+crossings`, 2026-12-23). With the 1 Tohm shunt in the [spice] options
+of every configuration all four ran, but a clean-clone CI run then
+stopped three others the same way: trim_sweep at tt, dac_step at ff and
+the DAC block run of a convert sample at ff. A 0.5 ns step limit in
+dac_step, which cut its CPU time by four at tt, stopped it at ff as
+well. The shunt therefore stays in the calibrate bench alone, dac_step
+keeps its 0.1 ns step, and the four crossing runs stand open.
