@@ -89,7 +89,7 @@ def read_pending():
 
 
 def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True)
     return done.stdout.strip() or "unknown"
 
@@ -137,9 +137,11 @@ def limit_text(row):
 def number(value):
     if value is None:
         return ""
-    if value == 0 or 0.01 <= abs(value) < 1e5:
-        return f"{value:.3g}" if abs(value) < 100 else f"{value:.1f}"
-    return f"{value:.3g}"
+    if float(value).is_integer():
+        return str(int(value))
+    if abs(value) < 0.005:
+        return "0.00"
+    return f"{value:.3g}" if abs(value) < 100 else f"{value:.1f}"
 
 
 def cell_text(entry):
@@ -218,7 +220,8 @@ def characteristics(rows, values):
         name = row["name"]
         bench, _, figure = row["figure"].partition(".")
         table = by_corner(row, values.get(name, {}))
-        bound = row.get("corners", CORNERS)
+        # mismatch samples run at typical where a row names no corners
+        bound = row.get("corners", ["tt"] if row.get("samples") else CORNERS)
         cells = [cell_text(table.get(corner)) if corner in bound else "" for corner in CORNERS]
         origin = ORIGIN.get(bench, "schematic")
         limit = limit_text(row)

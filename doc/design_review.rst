@@ -220,7 +220,10 @@ signoff/comparator.toml`` on 2026-12-22 unless another run is named.
        not met. One sample at ss of the 90 stopped on 'timestep too small'. A node
        shunt of 1 Tohm in the calibrate bench let it run, and all 90 samples
        then ran (``signoff sim signoff/cisar.toml calibrate --samples 30``
-       at tt, ss and ff, 2026-12-23).
+       at tt, ss and ff, 2026-12-23). In the clean-clone CI run of
+       2026-12-23, with the model, logic and flow benches added,
+       calibrate took 3649 s in 90 runs (41 s a sample) and the whole
+       run 30 minutes 32 seconds.
    * - 4
      - resolve ran at code 32 only, while the wake trim leaves the
        comparator anywhere from code 7 to 56 at ss.

@@ -40,51 +40,57 @@ decisions, and power_gate parks every analog block while pd is high.
 ## 2. Results
 
 The table gives the figures of the specification's rows and of the
-project's own design rows as they stand. Figures of the comparator
-rows (offset, resolve, noise, trim) come from its extracted layout.
-Every other figure comes from the schematic (transistors, with
-estimated wire and plate loads) holding that extracted comparator, not
-from the model. Each was printed by the CI run of `signoff run
-signoff/cisar.toml` on 2026-12-22 from the bench named in the last
-column, and resolve_1mv also by `signoff run signoff/comparator.toml`.
+project's own design rows. Figures of the comparator rows (offset,
+resolve, noise, trim) come from its extracted layout, SNDR, ENOB, DNL
+and INL from the model fitted to each corner's block runs, the logic
+and flow rows from the RTL and the routed controller, and every other
+figure from the schematic (transistors, with estimated wire and plate
+loads) holding the extracted comparator. Each was printed by the
+clean-clone CI run of `signoff run signoff/cisar.toml` on 2026-12-23
+(commit def11f2) from the bench named in the last column, and
+resolve_1mv also by `signoff run signoff/comparator.toml`. The
+datasheet (doc/datasheet.md) holds every row.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| function_typical, function_corners (worst code error) | ≤ 3 % FS | 0.78 % FS | 0.72 % FS | 1.19 % FS | convert |
-| dc_linearity (distance from the best-fit line) | ≤ 3 LSB | 0.00 LSB | 0.31 LSB | 0.86 LSB | convert |
+| function_typical, function_corners (worst code error) | ≤ 3 % FS | 0.88 % FS | 0.78 % FS | 0.98 % FS | convert |
+| dc_linearity (distance from the best-fit line) | ≤ 3 LSB | 0.40 LSB | 0.00 LSB | 0.00 LSB | convert |
 | midscale_error | ±2 LSB | 0.00 LSB | 0.00 LSB | 0.00 LSB | convert |
-| midscale_error_mismatch, 2 samples | ±2 LSB | | -0.16 to +0.01 LSB | -0.04 to +0.15 LSB | convert |
-| dc_linearity_mismatch, 2 samples | ≤ 3 LSB | | 0.29 to 0.33 LSB | 0.82 to 1.40 LSB | convert |
-| gain_error, reported only | none | 1.79 % | 1.69 % | 2.52 % | convert |
+| midscale_error_mismatch, dc_linearity_mismatch, 2 samples | ±2 LSB, ≤ 3 LSB | | 0.00, 0.00 LSB | 0.00, 0.00 LSB | convert |
+| model_agreement (model's codes against the transistors') | ≤ 1 LSB | 0 LSB | 1 LSB | 1 LSB | convert |
+| sndr_nyquist, model (stretch 58 dB) | ≥ 56 dB | 59.7 dB | 60.3 dB | 57.6 dB | model |
+| enob, dnl, inl, model, reported only | none | 9.62, 0.42, 0.56 LSB | 9.73, 0.44, 0.43 LSB | 9.27, 0.42, 0.86 LSB | model |
+| gain_error, reported only | none | 1.92 % | 1.79 % | 2.23 % | convert |
 | wake_to_first_code | ≤ 4 us | 2.84 us | 2.84 us | 2.84 us | convert |
-| analog_power, at tt | ≤ 30 uW | 6.19 uW | | | convert |
-| powerdown_current, at ff | ≤ 5 uA | | | 1.64 uA | powerdown |
+| analog_power, at tt | ≤ 30 uW | 6.38 uW | | | convert |
+| powerdown_current, at ff | ≤ 5 uA | | | 1.69 uA | powerdown |
 | resolve_1mv, at ss, extracted | ≤ 5 ns | | 4.857 ns | | resolve |
-| offset_after_cal, worst of 30 samples, extracted | ≤ 1.5 mV | 0.42 mV | 0.30 mV (29 ran) | 1.05 mV | calibrate |
+| offset_after_cal, worst of 30 samples, extracted | ≤ 1.5 mV | 0.42 mV | 0.30 mV | 1.05 mV | calibrate |
 | offset_before_trim, worst of 30 samples, reported only | none | 8.17 mV | | | calibrate |
-| trim_code_in_range, 30 samples | 1 to 62 | 19 to 42 | 9 to 49 (29 ran) | 24 to 40 | calibrate |
+| trim_code_in_range, 30 samples | 1 to 62 | 19 to 42 | 9 to 49 | 24 to 40 | calibrate |
 | comparator_noise, a .noise estimate (stretch) | ≤ 0.4 mV rms | 0.16 mV | 0.11 mV | 0.24 mV | noise |
-| trim_step_fast, nominal trim step, extracted | ≤ 1.6 mV at ff | 0.61 mV | 0.34 mV | 0.93 mV | trim_sweep |
+| trim_step_fast, nominal trim step, extracted | ≤ 1.6 mV at ff | | | 0.93 mV | trim_sweep |
 | trim_step_ratio, largest adjacent step over nominal | ≤ 1.5 | 1.02 | 1.01 | 1.02 | trim_sweep |
-| trim_reach_slow, reach over the pair's offset sigma | ≥ 4.5 at ss | | 2.98, missed | | trim_sweep |
+| trim_reach_slow, reach over the pair's offset sigma | ≥ 4.5 at ss | | 2.98, out of reach | | trim_sweep |
 | calibration_shift | 0.7 to 0.8 steps | 0.73 | 0.77 | 0.75 | trim_sweep |
 | dac_top_plate_parasitic | ≤ 4 % of Ctot | 2.81 % | 2.56 % | 3.11 % | dac_step |
-| bootstrap_gate_drain | ≤ 1.65 V | 1.35 V | 1.26 V | 1.43 V | bootstrap |
+| bootstrap_gate_drain | ≤ 1.65 V | 1.43 V | 1.33 V | 1.54 V | bootstrap |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | | logic |
+| flow_violations | 0 | 0 | | | flow |
+| setup and hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | slow 10.46 and 0.47 ns, fast 11.58 and 0.20 ns | | | flow |
 
-The offsets after trim are samples of the extracted comparator with the
-kit's mismatch at tt, ss and ff. One sample at ss stopped on 'timestep
-too small' and gives no figure, so the project's offset and trim-code
-rows at the extremes stand open in signoff/pending. The mismatch rows
-of convert run the whole converter with two fixed-seed samples at ss and
-at ff, whose trim searches ended at codes 40, 32, 38 and 32. The
-nominal converter trims its drawn comparator to code 34 at every
-corner, and gives 56, 284, 512, 740 and 968 at typical for the centres
-of codes 64, 288, 512, 736 and 960. The model,
-the controller's own bench and flow are not built yet, so their rows
-(sndr_nyquist, model_agreement, the logic and flow rows) stand open in
-signoff/pending, with the trim reach at ss (three recorded attempts).
-The comparator is drawn in 3766 um² (layout/comparator.py,
-doc/plots/comparator_layout.png).
+The nominal converter trims its drawn comparator to code 34 at every
+corner and gives 56, 284, 512, 741 and 969 at typical for the centres
+of codes 64, 288, 512, 736 and 960. The model gives the same five codes
+at typical, and differs by one code at ss (code 64) and at ff (codes
+736 and 960). The mismatch samples of convert reached trim codes 33 and
+10 at ss and 34 and 25 at ff, and gave the nominal codes. The model's
+wake trim over 1000 seeded wakes leaves a residual offset of at most
+0.47, 0.30 and 0.61 mV at tt, ss and ff with the majority vote, and
+0.47, 0.37 and 0.61 mV without it. The trim reach at ss stands out of
+reach after three recorded attempts (signoff/pending). The comparator
+is drawn in 3766 um² and the routed controller holds 396 cells in
+6773 um².
 
 ## 3. Use
 
@@ -117,8 +123,9 @@ its parallel fingers merged by layout/reduce.py
 checks the layout and judges resolve_1mv on it alone.
 
 `.ci/run` installs what is missing, builds, and runs `make test`'s steps,
-then prints the CPU seconds of each bench. On a clean clone it took
-27 minutes on 8 cores (2026-12-22).
+then prints the CPU seconds of each bench and its wall time. On a clean
+clone it took 30 minutes 32 seconds on 8 cores (2026-12-23), half a
+minute over its 30-minute aim.
 
 The project needs ngspice 45 with the kit's OSDI models, Verilator
 (through `ngspice vlnggen`, and for the controller's testbench), Icarus

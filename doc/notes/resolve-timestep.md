@@ -41,5 +41,8 @@ of every configuration all four ran, but a clean-clone CI run then
 stopped three others the same way: trim_sweep at tt, dac_step at ff and
 the DAC block run of a convert sample at ff. A 0.5 ns step limit in
 dac_step, which cut its CPU time by four at tt, stopped it at ff as
-well. The shunt therefore stays in the calibrate bench alone, dac_step
-keeps its 0.1 ns step, and the four crossing runs stand open.
+well. The shunt therefore stays in the calibrate bench alone, and the
+four crossing runs stand open. dac_step limits its step to 0.2 ns,
+which ran at tt, ss and ff with the same figures as the 0.1 ns print
+step in under half the CPU time (`signoff sim signoff/cisar.toml
+dac_step --corner tt,ss,ff`, 2026-12-23).
