@@ -222,8 +222,8 @@ signoff/comparator.toml`` on 2026-12-22 unless another run is named.
        then ran (``signoff sim signoff/cisar.toml calibrate --samples 30``
        at tt, ss and ff, 2026-12-23). In the clean-clone CI run of
        2026-12-23, with the model, logic and flow benches added,
-       calibrate took 3649 s in 90 runs (41 s a sample) and the whole
-       run 30 minutes 32 seconds.
+       calibrate took 3636 s in 90 runs (40 s a sample) and the whole
+       run 29 minutes 37 seconds.
    * - 4
      - resolve ran at code 32 only, while the wake trim leaves the
        comparator anywhere from code 7 to 56 at ss.

@@ -47,7 +47,7 @@ and flow rows from the RTL and the routed controller, and every other
 figure from the schematic (transistors, with estimated wire and plate
 loads) holding the extracted comparator. Each was printed by the
 clean-clone CI run of `signoff run signoff/cisar.toml` on 2026-12-23
-(commit def11f2) from the bench named in the last column, and
+(commit 52059a0) from the bench named in the last column, and
 resolve_1mv also by `signoff run signoff/comparator.toml`. The
 datasheet (doc/datasheet.md) holds every row.
 
@@ -124,8 +124,7 @@ checks the layout and judges resolve_1mv on it alone.
 
 `.ci/run` installs what is missing, builds, and runs `make test`'s steps,
 then prints the CPU seconds of each bench and its wall time. On a clean
-clone it took 30 minutes 32 seconds on 8 cores (2026-12-23), half a
-minute over its 30-minute aim.
+clone it took 29 minutes 37 seconds on 8 cores (2026-12-23).
 
 The project needs ngspice 45 with the kit's OSDI models, Verilator
 (through `ngspice vlnggen`, and for the controller's testbench), Icarus

@@ -2,7 +2,7 @@
 
 # cisar datasheet
 
-Figures of the sign-off run of 2026-12-23 at commit def11f2 (`signoff run signoff/cisar.toml`, verdict OPEN, and `signoff run signoff/comparator.toml`, verdict PASS).
+Figures of the sign-off run of 2026-12-23 at commit 52059a0 (`signoff run signoff/cisar.toml`, verdict OPEN, and `signoff run signoff/comparator.toml`, verdict PASS).
 
 ## 1. Description
 
