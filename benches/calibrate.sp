@@ -142,20 +142,12 @@ xcompare  inp inn strobe cal outp outn trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 t
 cloadp    outp     0  20f   $ adc_bridge and route estimate
 cloadn    outn     0  5f    $ route estimate
 
-* A shunt of 1 Tohm on every node. Without it one sample at ss stopped
-* on 'timestep too small' while the latch resolved a near-trip input,
-* and a 1 pA path moves no figure of this bench.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 save v(acc) v(outp) v(strobe) v(probe) v(cal_done) v(vdda) v(level)
 + v(trim5_v) v(trim4_v) v(trim3_v) v(trim2_v) v(trim1_v) v(trim0_v)
-* tstop, which .control can't read as a parameter. ngspice gives up on
-* a step below 1e-11 of the step limit, and with limits of 1 ns and 2 ns
-* samples at ss stopped on 'timestep too small' in the search. With
-* 0.25 ns every sample of a set of 30 at ss ran.
-tran 0.1n 3250n 0 0.25n
+* tstop, which .control can't read as a parameter; steps of up to 1 ns
+tran 0.1n 3250n 0 1n
 
 * The record goes out on a 0.1 ns grid for the measurement script. The
 * trim code is read from the controller's outputs, at vddd.

@@ -121,9 +121,8 @@ cbootn topn 0 10f
 .control
 set num_threads=1
 save v(topp) v(topn) v(vdda_src) v(vref_src) i(vvdda) i(vvref)
-* The print step alone would bound every step at 0.1 ns. A limit of
-* 0.5 ns stopped the run at ff on 'timestep too small'.
-tran 0.1n 2.35u 0 0.2n
+* The print step alone would bound every step at 0.1 ns.
+tran 0.1n 2.35u 0 0.5n
 
 * charge drawn from vdda and vref, and the differential top plate, on
 * a 0.1 ns grid

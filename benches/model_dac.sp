@@ -112,6 +112,11 @@ xcompare  topp topn strobe cal outp outn trim5 trim4 trim3 trim2 trim1 trim0 pd 
 cloadp    outp   0  20f
 cloadn    outn   0  20f
 
+* A current tolerance of 10 pA in place of 1 pA. With 1 pA the run
+* stopped on 'timestep too small' at tt_cold and ff_passive_wcs, 0.3 ns
+* into the edge of a set input, with the node capacitance in place.
+.option abstol=1e-11
+
 .control
 set num_threads=1
 save v(topp) v(topn)

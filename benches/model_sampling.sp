@@ -72,6 +72,11 @@ xsample_n vinn  topn  cm  track  pd  vdda  vss  bootstrap_switch
 xload_p   topp  lsbp  cm  vss  sampling_load
 xload_n   topn  lsbn  cm  vss  sampling_load
 
+* The plates start at vcm, as after a reset. Left to the operating
+* point they float behind the off switches and the DAC's capacitors,
+* and at ss, -40 C and 1.32 V ngspice found none.
+.ic v(topp)={vref/2} v(topn)={vref/2} v(lsbp)={vref/2} v(lsbn)={vref/2}
+
 * ------------------------------------------------------------------
 * Sampling capacitance
 * ------------------------------------------------------------------

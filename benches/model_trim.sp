@@ -93,9 +93,6 @@ xcomparator inp inn strobe cal outp outn trim5 trim4 trim3 trim2 trim1 trim0 pd 
 cloadp    outp     0  20f
 cloadn    outn     0  20f
 
-* a 1 Tohm shunt on every node, as in the calibrate bench
-.option rshunt=1e12
-
 .control
 set num_threads=1
 save v(acc) v(outp)

@@ -115,8 +115,9 @@ cloadn    outn     0  20f
 .control
 set num_threads=1
 save v(strobe) v(outp) v(outn) v(acc) v(vdda) v(pd) i(vsupply)
-* Steps of up to 0.2 ns: with 0.5 ns, ngspice stopped on 'timestep too
-* small' in a near-balanced latch at ss at trim codes 7 and 62.
+* Steps of up to 0.2 ns, for the resolution of the decision time. (With
+* 0.5 ns and no node capacitance ngspice stopped on 'timestep too small'
+* in a near-balanced latch at ss at trim codes 7 and 62.)
 tran 0.5n 1500n 0 0.2n
 
 * ------------------------------------------------------------------

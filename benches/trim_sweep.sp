@@ -111,8 +111,8 @@ cloadn    outn     0  20f
 .control
 set num_threads=1
 save v(acc) v(outp)
-* Steps of up to 0.2 ns: with 0.5 ns and 0.25 ns, ngspice stopped on
-* 'timestep too small' in a near-balanced latch, as the resolve bench did.
+* Steps of up to 0.2 ns, for the resolution of the trim steps: 0.5 ns
+* gave a step ratio of 1.038 at ss_cold_high against 1.015.
 tran 0.5n 23437.5n 0 0.2n
 
 * ------------------------------------------------------------------

@@ -97,10 +97,12 @@ cwire_m   middle   vss  2f
 * conducted, and the sampled error grew with the input (THD of -53 dBc
 * at ff). tie = not enable and not settled, where settled follows
 * enable_b through a slow inverter, so the tie opens at once when
-* tracking starts and closes a few ns into hold.
+* tracking starts and closes 1.1 ns (ff), 1.2 ns (tt) and 1.6 ns (ss)
+* into hold, from track to tie through 0.6 V (bootstrap bench, first
+* hold).
 * 0.5u: pulls settled up as tracking starts
 xsettle_p settled  enable_b vdda        vdda     sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5u x 2u: weak pull-down, with the capacitor below about 2 ns at ff
+* 0.5u x 2u: weak pull-down, slow with the capacitor below
 xsettle_n settled  enable_b vss         vss      sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 4u x 4u: 24 fF of delay load
 xdelay    settled  vss      cap_cmim w=4u l=4u

@@ -613,10 +613,12 @@ def predict_dc_codes(folder, header, netlist, vdiff, trim_code):
 
     Runs in folder the DAC, sampling and trim block runs of this corner.
     The comparator's trip point is read at the trim code that the
-    transistors reached. A header with mismatch gives the block runs a
-    comparator of their own draw, which would sit at another code, so
-    there the model runs its own search on that comparator instead.
+    transistors reached. A header with mismatch would give the block
+    runs a comparator of another draw than the transistors', so it is
+    refused.
     """
+    if header_has_mismatch(header):
+        raise ValueError(f"{header}: the model predicts codes of nominal runs only")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vref = header_param(header, "vref")
@@ -624,20 +626,13 @@ def predict_dc_codes(folder, header, netlist, vdiff, trim_code):
     switch, leak = simulate([switch_run(), leak_run()], folder, header, netlist)
     write_sampling_load(folder, cells, switch)
 
-    own_search = header_has_mismatch(header)
-    searches = TRIM_SEARCHES if own_search else [(trim_code, 0)]
     dac, sampling, trim = simulate(
-        [dac_run(trim_code), sampling_run(vref), trim_run(searches)], folder, header, netlist
+        [dac_run(trim_code), sampling_run(vref), trim_run([(trim_code, 0)])], folder, header, netlist
     )
 
     dac_figures = read_dac(dac, cells, vref)
     sampling_p, sampling_n, capacitance = read_sampling(sampling, vref)
-    trips = read_trips(trim)
-    if own_search:
-        curve = TrimCurve.from_searches(trips)
-        trip = curve.trip(wake_search(curve, 0.0, None, 1)[0])
-    else:
-        trip = trips[0]
+    trip = read_trips(trim)[0]
 
     converter = Converter(
         dac_figures["steps_p"], dac_figures["steps_n"], sampling_p, sampling_n, trip,

@@ -67,28 +67,40 @@ rows that those benches feed, and none is narrowed to a corner, so each
 is judged at every crossing. No row takes mismatch samples, so the
 calibrate bench is not run. CI does not run this configuration.
 
-The run was started on 2026-12-23 at 03:19 UTC and ended at 03:47 UTC
-with ``make crossings CROSSINGS_CORES=6``, from the project's root, on
+The run was started on 2026-12-23 at 08:50 UTC and ended at 09:13 UTC
+with ``make crossings CROSSINGS_CORES=8``, from the project's root, on
 the drawn comparator (its extraction with merged fingers) and the
 series sampling switch (note "SNDR at ff lost to sampling-switch leakage
-in hold"). Every other block is the schematic, with the estimated wire
-and plate loads of the circuit files. convert now holds the model's
-prediction of its codes, so it prints model_error_lsb at every
+in hold"), with 1 aF on every node (cshunt, note "Benches stopped with
+'timestep too small'"). Every other block is the schematic, with the
+estimated wire and plate loads of the circuit files. convert holds the
+model's prediction of its codes, so it prints model_error_lsb at every
 crossing.
 
-Its verdict was SIGNOFF FAIL. Four runs stopped on ngspice's 'timestep
-too small' or found no operating point (section 4.1), and trim_reach_slow
-missed at three crossings (section 4.2). The four runs were repeated on
-the same day with ``signoff sim crossings/crossings.toml BENCH --corner
-CROSSING`` and a node shunt of 1 Tohm (rshunt=1e12) in the [spice]
-options, and each ran. Their figures are marked with an asterisk in
-section 3.
+Every run ended but two: at tt_cold and ff_passive_wcs the DAC block
+run of convert's model stopped on 'timestep too small', 0.3 ns into the
+edge of a set input. That block run now works to a current tolerance of
+10 pA in place of 1 pA. Both convert runs were repeated with it at
+09:25 to 09:38 UTC (``signoff sim crossings/crossings.toml convert
+--corner tt_cold,ff_passive_wcs``) and ran; their figures carry an
+asterisk in section 3. The DAC block runs of the other four crossings,
+of the model bench and convert at tt, ss and ff and of the bridge-size
+fault at tt, ss and ff, taken from the decks of these runs with the
+new tolerance, all ran, with held top-plate voltages within 1 uV of
+those before.
+
+The verdict of the 08:50 run was SIGNOFF FAIL, for those two runs and
+for trim_reach_slow, which misses at three cold crossings (section 4).
+With the repeated runs every row is met at every crossing but
+trim_reach_slow. That row is marked out of reach in
+crossings/crossings.toml, with the notes of the ss row, and stands in
+signoff/pending.
 
 3. Results
 ==========
 
 The figures of every row at every crossing are given in the following
-table. An asterisk marks a figure of a repeated run with the node shunt.
+table. An asterisk marks a figure of a repeated convert run.
 
 .. list-table::
    :header-rows: 1
@@ -104,60 +116,60 @@ table. An asterisk marks a figure of a repeated run with the node shunt.
      - ff_passive_wcs
    * - function_corners (% FS)
      - ≤ 3
-     - 0.78*
-     - 0.98
-     - 0.88
-     - 0.88
-     - 0.98
      - 0.78
+     - 0.98
+     - 0.88*
+     - 0.88
+     - 0.98
+     - 0.78*
    * - dc_linearity (LSB)
      - ≤ 3
-     - 0.00*
-     - 0.40
-     - 0.30
-     - 0.30
-     - 0.40
      - 0.00
+     - 0.40
+     - 0.30*
+     - 0.30
+     - 0.40
+     - 0.00*
    * - midscale_error (LSB)
      - ±2
+     - 0.00
+     - 0.00
      - 0.00*
      - 0.00
      - 0.00
-     - 0.00
-     - 0.00
-     - 0.00
+     - 0.00*
    * - gain_error, reported only (%)
      - none
-     - 1.79*
-     - 2.14
-     - 2.01
-     - 2.01
-     - 2.14
      - 1.79
+     - 2.14
+     - 2.01*
+     - 2.01
+     - 2.14
+     - 1.79*
    * - wake_to_first_code (us)
      - ≤ 4
+     - 2.84
+     - 2.84
      - 2.84*
      - 2.84
      - 2.84
-     - 2.84
-     - 2.84
-     - 2.84
+     - 2.84*
    * - analog_power (uW)
      - ≤ 30
-     - 7.63*
-     - 7.05
-     - 6.38
-     - 6.90
-     - 5.18
-     - 11.06
+     - 7.59
+     - 7.04
+     - 6.34*
+     - 6.91
+     - 5.19
+     - 11.10*
    * - model_error_lsb, not a row here (LSB)
      - ≤ 1 at the corners
+     - 0
+     - 1
      - 0*
-     - 1
      - 0
      - 0
-     - 0
-     - 1
+     - 1*
    * - powerdown_current (uA)
      - ≤ 5
      - 0.0023
@@ -171,7 +183,7 @@ table. An asterisk marks a figure of a repeated run with the node shunt.
      - 4.08
      - 2.01
      - 2.78
-     - 2.39*
+     - 2.39
      - 4.86
      - 1.77
    * - comparator_noise, stretch (mV rms)
@@ -184,7 +196,7 @@ table. An asterisk marks a figure of a repeated run with the node shunt.
      - 0.24
    * - trim_step_fast (mV), extracted
      - ≤ 1.6
-     - 0.42*
+     - 0.42
      - 0.83
      - 0.50
      - 0.80
@@ -192,15 +204,15 @@ table. An asterisk marks a figure of a repeated run with the node shunt.
      - 0.93
    * - trim_step_ratio
      - ≤ 1.5
-     - 1.02*
-     - 1.02
-     - 1.02
-     - 1.02
      - 1.01
+     - 1.02
+     - 1.02
+     - 1.03
+     - 1.02
      - 1.02
    * - trim_reach_slow (sigma)
      - ≥ 4.5
-     - 3.70*, missed
+     - 3.70, missed
      - 7.36
      - 4.41, missed
      - 7.11
@@ -208,7 +220,7 @@ table. An asterisk marks a figure of a repeated run with the node shunt.
      - 8.29
    * - calibration_shift (steps)
      - 0.7 to 0.8
-     - 0.73*
+     - 0.73
      - 0.74
      - 0.74
      - 0.75
@@ -216,11 +228,11 @@ table. An asterisk marks a figure of a repeated run with the node shunt.
      - 0.75
    * - dac_top_plate_parasitic (% of Ctot)
      - ≤ 4
-     - 2.56*
-     - 3.11
-     - 2.80
+     - 2.56
+     - 3.12
      - 2.81
-     - 3.11
+     - 2.81
+     - 3.12
      - 2.56
    * - bootstrap_gate_drain (V)
      - ≤ 1.65
@@ -243,27 +255,8 @@ The converter reached trim code 33 or 34 and settled all 68 comparator
 decisions to a rail at every crossing. The model's codes were within
 1 LSB of the transistors' at every crossing.
 
-4. Open crossings
-=================
-
-4.1 Runs stopped by the simulator
----------------------------------
-
-Four runs gave no figure: resolve at tt_hot and trim_sweep at
-ss_cold_high stopped on 'timestep too small, trouble with node vdda'
-while the latch resolved, dac_step at ss_cold_high stopped the same way
-at 563 ns, and the sampling block run of convert at ss_cold_high found
-no operating point. With a node shunt of 1 Tohm each of them ran, and
-met every row but trim_reach_slow. The shunt is not kept in the [spice]
-options, because a clean-clone CI run with it stopped three other runs
-at the sign-off corners the same way (trim_sweep at tt, dac_step at ff
-and a DAC block run of a convert sample at ff). Only the calibrate
-bench keeps it, where it let the one stopped sample at ss run (note
-"Comparator benches stopped with 'timestep too small'"). The crossings
-stay open in signoff/pending until these runs pass in one configuration.
-
-4.2 Trim reach cold
--------------------
+4. Trim reach cold
+==================
 
 trim_reach_slow is 3.70 sigma at ss_cold_high, 4.41 at tt_cold and
 2.98 at ss_passive_bcs against a minimum of 4.5 (trim_sweep). The cause
@@ -279,7 +272,8 @@ so the shortfall is one of margin against the plan's 4.5 sigma.
 ===========
 
 The ngspice analysis time of the convert bench's transient is given in
-the following table, in seconds of CPU, with six runs side by side.
+the following table, in seconds of CPU, with eight runs side by side
+(tt_cold and ff_passive_wcs: two side by side).
 
 .. list-table::
    :header-rows: 1
@@ -291,9 +285,9 @@ the following table, in seconds of CPU, with six runs side by side.
      - tt_hot
      - ss_passive_bcs
      - ff_passive_wcs
-   * - 874
-     - 662
-     - 761
-     - 684
-     - 882
-     - 704
+   * - 951
+     - 699
+     - 658
+     - 714
+     - 917
+     - 608

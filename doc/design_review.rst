@@ -212,8 +212,9 @@ signoff/comparator.toml`` on 2026-12-22 unless another run is named.
      - A calibrate sample cost 56 s of CPU against the plan's 30 s,
        and the extracted comparator holds every finger as a device.
      - The first probe starts at 4 mV and takes 8 strobes, the second
-       takes 10. The step limit is 0.25 ns, the largest that ran every
-       sample at ss. The cal and trim lines come through 100 ohm.
+       takes 10. The step limit is 1 ns, with 1 aF on every node
+       (note "Benches stopped with 'timestep too small'"). The cal and
+       trim lines come through 100 ohm.
        layout/reduce.py merges the extraction's parallel fingers (84
        devices against 220).
      - CI log, CPU seconds by bench: calibrate took 3349 s in 90 runs, 37 s a sample with all 8 cores busy, against 56 s before; the whole CI run took 27 minutes. The 30 s target is
@@ -223,7 +224,11 @@ signoff/comparator.toml`` on 2026-12-22 unless another run is named.
        at tt, ss and ff, 2026-12-23). In the clean-clone CI run of
        2026-12-23, with the model, logic and flow benches added,
        calibrate took 3636 s in 90 runs (40 s a sample) and the whole
-       run 29 minutes 37 seconds.
+       run 29 minutes 37 seconds. With 1 aF on every node in place of
+       the shunt and a 1 ns step limit in place of 0.25 ns, calibrate
+       took CALIB_CPU s in 90 runs (CALIB_EACH s a sample) and the whole run
+       CI_WALL (clean-clone CI run of 2026-12-23, commit CI_COMMIT); the
+       30 s target is met.
    * - 4
      - resolve ran at code 32 only, while the wake trim leaves the
        comparator anywhere from code 7 to 56 at ss.
@@ -296,7 +301,7 @@ benches named, on 2026-12-23.
        leaked up to 33 nA out of its top plate when its input pin was
        near 0 V, and the SNDR was 53.9 dB with 11 missing codes.
      - The main switch is two devices in series whose middle node is
-       tied to vcm a few ns into hold (note "SNDR at ff lost to
+       tied to vcm 1.1 to 1.6 ns into hold (note "SNDR at ff lost to
        sampling-switch leakage in hold").
      - model bench: SNDR 59.7 dB at tt, 60.3 dB at ss and 57.6 dB at
        ff against 56 dB, with no missing code. The bridge-size fault

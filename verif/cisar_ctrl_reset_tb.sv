@@ -23,33 +23,7 @@ module cisar_ctrl_reset_tb;
     logic       rst_n = 1'b1;
     logic       pd    = 1'b0;
     logic       comp  = 1'b0;
-    wire  [8:0] set;
-    wire  [8:0] dir;
-    wire        track;
-    wire        reset;
-    wire        strobe;
-    wire        cal;
-    wire  [5:0] trim;
-    wire  [9:0] data;
-    wire        valid;
-    wire        cal_done;
-
-    cisar_ctrl dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .pd       (pd),
-        .comp     (comp),
-        .set      (set),
-        .dir      (dir),
-        .track    (track),
-        .reset    (reset),
-        .strobe   (strobe),
-        .cal      (cal),
-        .trim     (trim),
-        .data     (data),
-        .valid    (valid),
-        .cal_done (cal_done)
-    );
+    `include "cisar_ctrl_dut.svh"
 
     always #(PERIOD / 2.0) clk = ~clk;
 

@@ -46,33 +46,7 @@ module cisar_ctrl_tb;
     logic       rst_n = 1'b0;
     logic       pd    = 1'b0;
     logic       comp  = 1'b0;
-    logic [8:0] set;
-    logic [8:0] dir;
-    logic       track;
-    logic       reset;
-    logic       strobe;
-    logic       cal;
-    logic [5:0] trim;
-    logic [9:0] data;
-    logic       valid;
-    logic       cal_done;
-
-    cisar_ctrl dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .pd       (pd),
-        .comp     (comp),
-        .set      (set),
-        .dir      (dir),
-        .track    (track),
-        .reset    (reset),
-        .strobe   (strobe),
-        .cal      (cal),
-        .trim     (trim),
-        .data     (data),
-        .valid    (valid),
-        .cal_done (cal_done)
-    );
+    `include "cisar_ctrl_dut.svh"
 
     always #(PERIOD / 2.0) clk = ~clk;
 

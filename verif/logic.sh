@@ -42,7 +42,7 @@ figure() {
 rm -rf "$run/bench"
 if ! verilator --binary --timing --timescale 1ns/1ps -j 2 \
         --x-assign unique --x-initial unique \
-        --Mdir "$run/bench" -o cisar_ctrl_tb \
+        --Mdir "$run/bench" -o cisar_ctrl_tb -I"$root/verif" \
         "$root/verif/cisar_ctrl_tb.sv" "$controller" > "$run/bench_build.log" 2>&1; then
     echo "logic.sh: Verilator build failed ($run/bench_build.log)" >&2
     tail -n 20 "$run/bench_build.log" >&2
@@ -65,7 +65,7 @@ figure conversions "$run/bench.log"
 # Icarus reset test
 # ------------------------------------------------------------------
 
-if ! iverilog -g2012 -o "$run/reset.vvp" \
+if ! iverilog -g2012 -I "$root/verif" -o "$run/reset.vvp" \
         "$root/verif/cisar_ctrl_reset_tb.sv" "$controller" > "$run/reset_build.log" 2>&1; then
     echo "logic.sh: Icarus build failed ($run/reset_build.log)" >&2
     tail -n 20 "$run/reset_build.log" >&2

@@ -3,7 +3,8 @@
 The controller (rtl/cisar_ctrl.sv) is checked on its RTL by two
 testbenches. verif/logic.sh builds and runs both inside $SIGNOFF_DIR and
 is the command of the logic bench, whose figures the rows logic_bench
-and logic_reset read.
+and logic_reset read. Both include cisar_ctrl_dut.svh, which declares
+the controller's outputs and instantiates it.
 
 ```
 PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/cisar.toml logic --out /tmp/logic -j 1

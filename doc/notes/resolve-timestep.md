@@ -1,48 +1,51 @@
-# Comparator benches stopped with 'timestep too small'
+# Benches stopped with 'timestep too small'
 
 **Seen.** Run at trim codes 1 to 63 at ss, -40 C and 1.08 V, the resolve
 bench stopped at codes 7 and 62 with 'timestep too small, trouble with
 node vdda', at 722 ns and 471 ns, during a strobe of its successive
-approximation.
+approximation. The calibrate bench stopped the same way on one ss sample
+in 10 with a step limit of 2 ns, and the trim sweep at ff with 0.25 ns.
+Step limits of 0.2 to 0.25 ns, a 1 Tohm shunt on every node (rshunt)
+in the calibrate bench and a smaller tolerance each let a stopped deck
+run through, and each stopped some other run: with the shunt in every
+configuration a clean-clone CI run stopped trim_sweep at tt, dac_step
+at ff and a DAC block run of a convert sample at ff, and the corner
+crossings stopped four runs (resolve at tt_hot; trim_sweep, dac_step
+and the sampling block run of convert at ss_cold_high).
 
-**Cause.** Not traced to a device. Both stops came while the latch was
-resolving an input within 1 mV of its trip point, with the
-step control at the 0.5 ns limit between strobes. A smaller limit on
-the step, a smaller trtol or a tighter abstol and vntol each let the
-same deck run through.
+**Cause.** The stops came at a switching point: the latch resolving an
+input near its trip point, or a DAC switch whose set input was part way
+through its edge (the DAC block run of the model at tt stopped at
+625.5 ns, half way through the edge of set2; dac_step at ss_cold_high
+at 562.85 ns, 35 % through the edge of set8). ngspice cut its step to
+below 1e-21 s there and gave up, naming vdda or no node. The node at fault was
+not traced. The stops fit a node with no capacitance of its own, which
+does not grow stiffer as the step shrinks: more iterations a step (itl4
+of 100) did not help, and 1 aF on every node did.
 
-The calibrate bench stopped the same way on one ss sample in 10 with a
-limit of 2 ns, and on one in 30 with tighter abstol and vntol, and the
-trim sweep at ff with 0.25 ns. ngspice gives up on a step below 1e-11
-of the step limit, so a larger limit gives up sooner.
-
-**Fix.** The resolve and trim_sweep benches limit their step to 0.2 ns
-and the calibrate bench to 0.25 ns. Its 30 samples at ss then ran to
-the end.
-
-In CI, sample 25 of the 30 at ss still stopped at 3.02 us with the
-0.25 ns limit, 3.8 ns after a strobe of the second probe, with a step
-of 3e-22 s and no node named. Its deck, run again by itself, stopped at
-the same instant. Each of three changes let it run through, with the
-same trim code (44) and an offset after trim within 0.01 uV of the
-others: a 1 Tohm shunt on every node (rshunt), abstol of 10 pA, and a
-0.2 ns step limit. The calibrate bench set rshunt=1e12, which
-costs no CPU time. All 30 samples at ss then ran, with the same worst
-offset after trim as before (0.303 mV) and trim codes 9 to 49
+**Fix.** cshunt=1e-18 in the [spice] options of every configuration:
+1 aF from every node to ground, under a thousandth of the smallest
+wire estimate (2 fF). Each of these decks, which stopped without it, then ran to its
+end: the model's DAC block run at tt, resolve at tt_hot, dac_step at
+ss_cold_high with a 0.5 ns step limit, and calibrate samples 5 and 9 of
+a set at ss with a 1 ns limit and no shunt. The per-bench work-rounds
+went: the calibrate bench and the model's trim block run lost their
+1 Tohm shunt, the calibrate bench's step limit went from 0.25 ns to
+1 ns and dac_step's from 0.2 ns to 0.5 ns. The calibrate set of 30
+samples at ss then ran in 26 s of CPU a sample against 40 s, with the
+same worst offset after trim (0.303 mV) and trim codes 9 to 49
 (`signoff sim signoff/cisar.toml calibrate --corner ss --samples 30`,
-2026-12-23).
+2026-12-23). resolve and trim_sweep keep 0.2 ns, for the resolution of
+their timing and trim steps (trim_sweep at ss_cold_high gave a step
+ratio of 1.038 with 0.5 ns and 1.015 with 0.2 ns).
 
-The corner crossings, run on the drawn comparator and the series
-sampling switch, stopped the same way in four runs: resolve at tt_hot,
-trim_sweep and dac_step at ss_cold_high, and the sampling block run of
-convert at ss_cold_high, which found no operating point (`make
-crossings`, 2026-12-23). With the 1 Tohm shunt in the [spice] options
-of every configuration all four ran, but a clean-clone CI run then
-stopped three others the same way: trim_sweep at tt, dac_step at ff and
-the DAC block run of a convert sample at ff. A 0.5 ns step limit in
-dac_step, which cut its CPU time by four at tt, stopped it at ff as
-well. The shunt therefore stays in the calibrate bench alone, and the
-four crossing runs stand open. dac_step limits its step to 0.2 ns,
-which ran at tt, ss and ff with the same figures as the 0.1 ns print
-step in under half the CPU time (`signoff sim signoff/cisar.toml
-dac_step --corner tt,ss,ff`, 2026-12-23).
+Two changes to the convert bench, tried for their fewer time points at
+tt, stopped runs at ss with cause unrecorded even with the node
+capacitance, and were dropped: the trapezoidal rule (28 % fewer; the
+nominal run and sample 1 stopped) and a truncation tolerance of 7 in
+place of 4 (13 % fewer; sample 1 stopped at 6.70 us). Gear and 4 stay.
+
+The sampling block run of convert at ss_cold_high found no operating
+point: every node went to nan, as the top plates float behind the off
+switches and the DAC's capacitors. cshunt does not act at DC; the deck
+starts the plates at vcm (.ic), as after a reset, and then runs.

@@ -38,8 +38,9 @@ In a first version the tie followed enable_b and closed at the fall of
 track, while the top device still conducted. The middle node was then
 pulled from the input to vcm through it, and the sampling THD at ff
 fell to -52.8 dBc with an SNDR of 50.6 dB. The tie now closes through
-a slow inverter and a nor gate, a few ns into hold, and opens at once
-when tracking starts. The model bench at ff then gives 57.6 dB with no
+a slow inverter and a nor gate, 1.1 ns (ff) to 1.6 ns (ss) into hold
+(track to tie through 0.6 V, in the first hold of the bootstrap
+bench), and opens at once when tracking starts. The model bench at ff then gives 57.6 dB with no
 missing code, a DNL of 0.42 LSB, an INL of 0.86 LSB and a sampling THD
 of -65.5 dBc, and the bootstrap bench a gate-drain voltage of at most
 1.54 V at ff (`signoff sim signoff/cisar.toml model --corner ff` and

@@ -39,3 +39,9 @@ traced.
 calibrate set at ff on the extracted comparator gives at most 1.05 mV
 after trim, and the binding offset row must hold. trim_reach_slow stays
 open in signoff/pending at 2.99, after three recorded attempts.
+
+**Crossings.** The corner crossings miss the same row cold, for the same
+cause: 3.70 at ss_cold_high, 4.41 at tt_cold and 2.98 at ss_passive_bcs,
+and 7.11 to 8.29 at the hot crossings (`make crossings`, 2026-12-23,
+doc/crossings.rst). The row of crossings/crossings.toml is marked out of
+reach with these three notes and stands in signoff/pending.
