@@ -226,9 +226,11 @@ signoff/comparator.toml`` on 2026-12-22 unless another run is named.
        calibrate took 3636 s in 90 runs (40 s a sample) and the whole
        run 29 minutes 37 seconds. With 1 aF on every node in place of
        the shunt and a 1 ns step limit in place of 0.25 ns, calibrate
-       took CALIB_CPU s in 90 runs (CALIB_EACH s a sample) and the whole run
-       CI_WALL (clean-clone CI run of 2026-12-23, commit CI_COMMIT); the
-       30 s target is met.
+       took 2724 s in 90 runs (30.3 s a sample, against the 30 s
+       target) and the whole run 26 minutes 57 seconds (clean-clone CI
+       run of 2026-12-23, commit 95d6b7f). A CI run of the same benches
+       in the working tree an hour before gave 2329 s (25.9 s a sample)
+       and 23 minutes 32 seconds.
    * - 4
      - resolve ran at code 32 only, while the wake trim leaves the
        comparator anywhere from code 7 to 56 at ss.

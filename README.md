@@ -47,7 +47,7 @@ and flow rows from the RTL and the routed controller, and every other
 figure from the schematic (transistors, with estimated wire and plate
 loads) holding the extracted comparator. Each was printed by the
 clean-clone CI run of `signoff run signoff/cisar.toml` on 2026-12-23
-(commit 52059a0) from the bench named in the last column, and
+(commit 95d6b7f) from the bench named in the last column, and
 resolve_1mv also by `signoff run signoff/comparator.toml`. The
 datasheet (doc/datasheet.md) holds every row.
 
@@ -59,18 +59,18 @@ datasheet (doc/datasheet.md) holds every row.
 | midscale_error_mismatch, dc_linearity_mismatch, 2 samples | ±2 LSB, ≤ 3 LSB | | 0.00, 0.00 LSB | 0.00, 0.00 LSB | convert |
 | model_agreement (model's codes against the transistors') | ≤ 1 LSB | 0 LSB | 1 LSB | 1 LSB | convert |
 | sndr_nyquist, model (stretch 58 dB) | ≥ 56 dB | 59.7 dB | 60.3 dB | 57.6 dB | model |
-| enob, dnl, inl, model, reported only | none | 9.62, 0.42, 0.56 LSB | 9.73, 0.44, 0.43 LSB | 9.27, 0.42, 0.86 LSB | model |
+| enob, dnl, inl, model, reported only | none | 9.63, 0.44, 0.56 LSB | 9.73, 0.41, 0.42 LSB | 9.27, 0.42, 0.88 LSB | model |
 | gain_error, reported only | none | 1.92 % | 1.79 % | 2.23 % | convert |
 | wake_to_first_code | ≤ 4 us | 2.84 us | 2.84 us | 2.84 us | convert |
-| analog_power, at tt | ≤ 30 uW | 6.38 uW | | | convert |
+| analog_power, at tt | ≤ 30 uW | 6.42 uW | | | convert |
 | powerdown_current, at ff | ≤ 5 uA | | | 1.69 uA | powerdown |
 | resolve_1mv, at ss, extracted | ≤ 5 ns | | 4.857 ns | | resolve |
-| offset_after_cal, worst of 30 samples, extracted | ≤ 1.5 mV | 0.42 mV | 0.30 mV | 1.05 mV | calibrate |
+| offset_after_cal, worst of 30 samples, extracted | ≤ 1.5 mV | 0.42 mV | 0.30 mV | 1.04 mV | calibrate |
 | offset_before_trim, worst of 30 samples, reported only | none | 8.17 mV | | | calibrate |
 | trim_code_in_range, 30 samples | 1 to 62 | 19 to 42 | 9 to 49 | 24 to 40 | calibrate |
 | comparator_noise, a .noise estimate (stretch) | ≤ 0.4 mV rms | 0.16 mV | 0.11 mV | 0.24 mV | noise |
 | trim_step_fast, nominal trim step, extracted | ≤ 1.6 mV at ff | | | 0.93 mV | trim_sweep |
-| trim_step_ratio, largest adjacent step over nominal | ≤ 1.5 | 1.02 | 1.01 | 1.02 | trim_sweep |
+| trim_step_ratio, largest adjacent step over nominal | ≤ 1.5 | 1.02 | 1.02 | 1.02 | trim_sweep |
 | trim_reach_slow, reach over the pair's offset sigma | ≥ 4.5 at ss | | 2.98, out of reach | | trim_sweep |
 | calibration_shift | 0.7 to 0.8 steps | 0.73 | 0.77 | 0.75 | trim_sweep |
 | dac_top_plate_parasitic | ≤ 4 % of Ctot | 2.81 % | 2.56 % | 3.11 % | dac_step |
@@ -88,7 +88,9 @@ at typical, and differs by one code at ss (code 64) and at ff (codes
 wake trim over 1000 seeded wakes leaves a residual offset of at most
 0.47, 0.30 and 0.61 mV at tt, ss and ff with the majority vote, and
 0.47, 0.37 and 0.61 mV without it. The trim reach at ss stands out of
-reach after three recorded attempts (signoff/pending). The comparator
+reach after three recorded attempts (signoff/pending), and misses the
+same way at the three cold corner crossings, where every other row is
+met (doc/crossings.rst). The comparator
 is drawn in 3766 um² and the routed controller holds 396 cells in
 6773 um².
 
@@ -124,7 +126,8 @@ checks the layout and judges resolve_1mv on it alone.
 
 `.ci/run` installs what is missing, builds, and runs `make test`'s steps,
 then prints the CPU seconds of each bench and its wall time. On a clean
-clone it took 29 minutes 37 seconds on 8 cores (2026-12-23).
+clone it took 26 minutes 57 seconds on 8 cores (2026-12-23, commit
+95d6b7f).
 
 The project needs ngspice 45 with the kit's OSDI models, Verilator
 (through `ngspice vlnggen`, and for the controller's testbench), Icarus

@@ -2,7 +2,7 @@
 
 # cisar datasheet
 
-Figures of the sign-off run of 2026-12-23 at commit 52059a0 (`signoff run signoff/cisar.toml`, verdict OPEN, and `signoff run signoff/comparator.toml`, verdict PASS).
+Figures of the sign-off run of 2026-12-23 at commit 95d6b7f (`signoff run signoff/cisar.toml`, verdict OPEN, and `signoff run signoff/comparator.toml`, verdict PASS).
 
 ## 1. Description
 
@@ -61,7 +61,7 @@ The table gives each row of the specification at the typical corner (1.2 V, 27 C
 | largest distance of the five DC codes from their best-fit line, after calibration, transistors (dc_linearity) | ≤ 3 | LSB | 0.4 | 0.00 | 0.00 | schematic, extracted comparator | convert |
 | mid-scale code minus its ideal code, after calibration, transistors (midscale_error) | -2 to 2 | LSB | 0.00 | 0.00 | 0.00 | schematic, extracted comparator | convert |
 | SNDR with an input near Nyquist, behavioural model fitted to this corner's block runs (sndr_nyquist) | ≥ 56 | dB | 59.7 | 60.3 | 57.6 | model | model |
-| analog supply power converting at 1 MS/s, transistors (analog_power) | ≤ 30 | uW | 6.38 |  |  | schematic, extracted comparator | convert |
+| analog supply power converting at 1 MS/s, transistors (analog_power) | ≤ 30 | uW | 6.42 |  |  | schematic, extracted comparator | convert |
 | analog supply current in power-down with the clock stopped, from a transient, transistors (powerdown_current) | ≤ 5 | uA |  |  | 1.69 | schematic, extracted comparator | powerdown |
 | largest difference between the model's and the transistors' five DC codes (model_agreement) | ≤ 1 | LSB | 0 | 1 | 1 | schematic, extracted comparator | convert |
 | largest code error from ideal, transistors (function_typical) | ≤ 3 | % FS | 0.879 |  |  | schematic, extracted comparator | convert |
@@ -77,21 +77,21 @@ The table gives each row of the specification at the typical corner (1.2 V, 27 C
 | SNDR with an input near Nyquist, behavioural model (sndr_stretch) | ≥ 58 (stretch) | dB | 59.7 | 60.3 | 57.6 | model | model |
 | comparator offset at the mid trim code, magnitude (offset_before_trim) | reported | mV | 8.17 (30 samples) |  |  | schematic, extracted comparator | calibrate |
 | slope of the best-fit line against ideal, transistors (gain_error) | reported | % | 1.92 | 1.79 | 2.23 | schematic, extracted comparator | convert |
-| largest DNL, behavioural model (dnl) | reported | LSB | 0.422 | 0.444 | 0.417 | model | model |
+| largest DNL, behavioural model (dnl) | reported | LSB | 0.438 | 0.41 | 0.417 | model | model |
 | mid-scale code minus its ideal code after the wake trim, whole converter with mismatch, transistors (midscale_error_mismatch) | -2 to 2 | LSB |  | 0.00 (2 samples) | 0.00 (2 samples) | schematic, extracted comparator | convert |
 | largest distance of the five DC codes from their best-fit line, whole converter with mismatch, transistors (dc_linearity_mismatch) | ≤ 3 | LSB |  | 0.00 (2 samples) | 0.00 (2 samples) | schematic, extracted comparator | convert |
-| top-plate parasitic of a DAC half, so that a -0.5 dBFS sine never clips (dac_top_plate_parasitic) | ≤ 4 | % of Ctot | 2.8 | 2.56 | 3.11 | schematic | dac_step |
+| top-plate parasitic of a DAC half, so that a -0.5 dBFS sine never clips (dac_top_plate_parasitic) | ≤ 4 | % of Ctot | 2.81 | 2.56 | 3.11 | schematic | dac_step |
 | nominal trim step, extracted comparator (trim_step_fast) | ≤ 1.6 | mV |  |  | 0.933 | extracted | trim_sweep |
-| largest adjacent trim step over the nominal step (trim_step_ratio) | ≤ 1.5 |  | 1.02 | 1.01 | 1.02 | extracted | trim_sweep |
+| largest adjacent trim step over the nominal step (trim_step_ratio) | ≤ 1.5 |  | 1.02 | 1.02 | 1.02 | extracted | trim_sweep |
 | smaller of the two trim reaches over the input pair's offset sigma (trim_reach_slow) | ≥ 4.5 |  |  | 2.98 |  | extracted | trim_sweep |
-| trip-point shift of the 0.75-unit calibration capacitor, in nominal steps (calibration_shift) | 0.7 to 0.8 | steps | 0.73 | 0.766 | 0.746 | extracted | trim_sweep |
+| trip-point shift of the 0.75-unit calibration capacitor, in nominal steps (calibration_shift) | 0.7 to 0.8 | steps | 0.729 | 0.766 | 0.747 | extracted | trim_sweep |
 | largest gate-drain voltage of any bootstrap switch device, inputs up to 0.95 V (bootstrap_gate_drain) | ≤ 1.65 | V | 1.43 | 1.33 | 1.54 | schematic | bootstrap |
 | largest gate-source voltage of any bootstrap switch device, inputs up to 0.95 V (bootstrap_gate_source) | ≤ 1.65 | V | 1.44 | 1.33 | 1.54 | schematic | bootstrap |
-| comparator offset after the wake trim, magnitude, extracted comparator with mismatch (offset_after_cal_corners) | ≤ 1.5 | mV |  | 0.303 (30 samples) | 1.05 (30 samples) | schematic, extracted comparator | calibrate |
+| comparator offset after the wake trim, magnitude, extracted comparator with mismatch (offset_after_cal_corners) | ≤ 1.5 | mV |  | 0.303 (30 samples) | 1.04 (30 samples) | schematic, extracted comparator | calibrate |
 | trim code that the wake search reached (trim_code_in_range) | 1 to 62 |  | 19 (30 samples) | 9 (30 samples) | 40 (30 samples) | schematic, extracted comparator | calibrate |
-| effective bits near Nyquist, behavioural model (enob) | reported | bits | 9.62 | 9.73 | 9.27 | model | model |
-| largest INL, behavioural model (inl) | reported | LSB | 0.559 | 0.431 | 0.86 | model | model |
-| power drawn from vref converting at 1 MS/s, transistors (reference_power) | reported | uW | 0.608 |  |  | schematic, extracted comparator | convert |
+| effective bits near Nyquist, behavioural model (enob) | reported | bits | 9.63 | 9.73 | 9.27 | model | model |
+| largest INL, behavioural model (inl) | reported | LSB | 0.562 | 0.418 | 0.877 | model | model |
+| power drawn from vref converting at 1 MS/s, transistors (reference_power) | reported | uW | 0.609 |  |  | schematic, extracted comparator | convert |
 | standard cells of the routed controller (controller_cells) | reported |  | 396 |  |  | routed layout | flow |
 | standard-cell area of the routed controller (controller_area) | reported | um2 | 6773.2 |  |  | routed layout | flow |
 
@@ -112,7 +112,7 @@ The first code follows the release of pd after 2.84 us at typical, 2.84 us at ss
 
 ## 6. Power
 
-Converting at 1 MS/s, the analog supply draws 6.38 uW at typical (convert). In power-down with the clock stopped it draws 1.69 uA at the fast corner and 125 C (powerdown).
+Converting at 1 MS/s, the analog supply draws 6.42 uW at typical (convert). In power-down with the clock stopped it draws 1.69 uA at the fast corner and 125 C (powerdown).
 
 ## 7. Area
 
@@ -130,7 +130,7 @@ Each item below stands open in signoff/pending, with its reason.
 | Item | Reason |
 |---|---|
 | cisar:spec:trim_reach_slow | 2.98 sigma at ss, -40 C on the extracted comparator (trim_sweep) against 4.5; three attempts are recorded in doc/notes, and the one sizing that met the reach (4.62) missed the binding offset row at ff with 2.42 mV after trim, so the sizes that keep it (1.05 mV) stay |
-| crossings | make crossings on the drawn comparator and series sampling switch (doc/crossings.rst): four runs stopped on 'timestep too small' or found no operating point (resolve at tt_hot; trim_sweep, dac_step and convert's sampling block run at ss_cold_high) and ran only with a node shunt that stops other runs at the sign-off corners; trim_reach_slow misses at three cold crossings as at ss |
+| crossings:spec:trim_reach_slow | 2.98 sigma at ss_passive_bcs, 3.70 at ss_cold_high and 4.41 at tt_cold against 4.5 (make crossings, doc/crossings.rst); out of reach for the cause and after the three attempts recorded for the ss row (doc/notes) |
 
 ## 9. Plots
 
