@@ -16,13 +16,14 @@ COSIM   := $(BUILD)/cosim/cisar_cosim.so
 LAYOUT  := $(BUILD)/layout/comparator.gds
 EXTRACTED := $(BUILD)/extracted/comparator.spice
 REDUCED := $(BUILD)/extracted/comparator_reduced.spice
+FINGERS := $(BUILD)/extracted/comparator_fingers.spice
 
 # The layout scripts need the klayout module and the kit's PCells.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all cosim venv convert convert-mc cal-mc model comp-layout pex crossings plots datasheet test pytest signoff clean
+.PHONY: all cosim venv convert convert-mc cal-mc model comp-layout pex pex-fingers crossings plots datasheet test pytest signoff clean
 
-all: cosim venv $(REDUCED)
+all: cosim venv $(REDUCED) $(FINGERS)
 
 # ------------------------------------------------------------------
 # Build
@@ -47,10 +48,11 @@ $(LAYOUT): layout/comparator.py
 
 # Magic's extraction, matched against the schematic by signoff, then
 # with its parallel fingers merged: the netlist that every bench holding
-# the comparator simulates.
-$(REDUCED): $(LAYOUT) layout/reduce.py circuits/comparator.sp circuits/comparator_pair.sp
+# the comparator simulates. The unmerged fingers, with Magic's zero
+# junction areas kept, are written beside it to check the merge.
+$(REDUCED) $(FINGERS) &: $(LAYOUT) layout/reduce.py circuits/comparator.sp circuits/comparator_pair.sp
 	signoff extract -D comparator_netlist= $(COMPARATOR_CONFIG) comparator
-	python3 layout/reduce.py $(EXTRACTED) $@
+	python3 layout/reduce.py $(EXTRACTED) $(REDUCED) $(FINGERS)
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -91,6 +93,13 @@ comp-layout: $(LAYOUT) venv
 
 pex: $(REDUCED) venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(COMPARATOR_CONFIG) resolve --corner ss
+
+# The same resolve run on the unmerged fingers
+PEX_FINGERS_OUT ?= $(BUILD)/pex-fingers
+
+pex-fingers: $(FINGERS) venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(COMPARATOR_CONFIG) resolve --corner ss \
+	  --out $(PEX_FINGERS_OUT) -D comparator_netlist=$(FINGERS)
 
 # Corner crossings, outside CI: about 3 hours of CPU.
 CROSSINGS_CORES ?= 2

@@ -45,6 +45,37 @@ def test_other_length_stays_apart_and_dummy_goes():
     assert any(line.startswith("Cw0") for line in lines)
 
 
+def test_unequal_finger_widths_stay_apart():
+    lines, count = reduce.reduce((CASES / "unequal_fingers.spice").read_text().splitlines(keepends=True))
+    merged = devices(lines)
+    assert count == 4
+
+    # wider finger first
+    assert float(merged["X0"][1]["w"]) == pytest.approx(0.75e-6)
+    assert merged["X0"][1]["ng"] == "1"
+
+    # narrower finger first, joined by a device of the same finger width
+    assert float(merged["X1"][1]["w"]) == pytest.approx(1.5e-6)
+    assert merged["X1"][1]["ng"] == "3"
+    assert float(merged["X2"][1]["w"]) == pytest.approx(0.5e-6)
+    assert float(merged["X3"][1]["w"]) == pytest.approx(0.75e-6)
+    assert "X4" not in merged
+
+
+def test_zero_areas_kept():
+    lines = reduce.keep_areas((CASES / "fingers.spice").read_text().splitlines(keepends=True))
+    _, values = devices(lines)["X1"]
+    assert float(values["as"]) == pytest.approx(reduce.LEAST_AREA)
+    assert values["ad"] == "0.1p" and values["ps"] == "0"
+    assert lines[0].startswith("* two fingers")
+
+
+def test_merged_fingers_keep_their_fringe():
+    lines, _ = reduce.reduce((CASES / "fingers.spice").read_text().splitlines(keepends=True))
+    fringe = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("Cfringe")}
+    assert fringe == {("g", "a"): pytest.approx(1.98e-16), ("g", "s"): pytest.approx(1.98e-16)}
+
+
 def test_garbled_value_fails():
     text = (CASES / "fingers.spice").read_text().replace("w=1u l=0.13u", "w=1x l=0.13u")
     with pytest.raises(ValueError):

@@ -110,6 +110,7 @@ The other targets are listed in the following table.
 | Target | What it runs |
 |---|---|
 | `make comp-layout pex` | draws the comparator (build/layout/comparator.gds), runs KLayout DRC and netgen LVS through signoff, extracts it with Magic and reruns the resolve bench at ss on the extraction |
+| `make pex-fingers` | the resolve bench at ss on the extraction with its fingers unmerged (build/extracted/comparator_fingers.spice), in build/pex-fingers or PEX_FINGERS_OUT |
 | `make model CORNER=ss` | the model's block runs at that corner, then SNDR, ENOB, DNL and INL of the model, its gain terms and its wake trim with and without the vote |
 | `make datasheet` | doc/datasheet.md and its plots from the figures and records that `make test` leaves |
 | `make cal-mc CORNER=ff TEMP=125` | the 30-sample calibrate set, with the offset before and after trim |
@@ -121,8 +122,10 @@ The other targets are listed in the following table.
 environment, the comparator layout and its extraction. Every bench that
 holds the comparator simulates that extraction, Magic's netlist with
 its parallel fingers merged by layout/reduce.py
-(build/extracted/comparator_reduced.spice). signoff/comparator.toml
-checks the layout and judges resolve_1mv on it alone.
+(build/extracted/comparator_reduced.spice). The merge keeps the gate
+fringe of every finger (doc/notes/extracted-finger-merge.md).
+signoff/comparator.toml checks the layout and judges resolve_1mv on it
+alone.
 
 `.ci/run` installs what is missing, builds, and runs `make test`'s steps,
 then prints the CPU seconds of each bench and its wall time. On a clean

@@ -11,5 +11,6 @@ leaves them.
 | convert_truncated.dat | the first lines of a convert record at tt, cut inside a line |
 | calibrate_truncated.dat | the first 600 bytes of a calibrate record at tt, cut inside a line |
 | fingers.spice | a netlist in Magic's form with two fingers of one device, one drawn the other way round, a device of another length and a shorted dummy |
+| unequal_fingers.spice | a netlist in Magic's form with fingers of 0.5 and 0.75 um on shared terminals, the wider first on one gate and last on the other, and a two-finger device of 0.5 um fingers |
 | sine_truncated.txt | the first 100 codes of a 4096-point sine record, cut inside a line |
 | ramp_garbled.txt | a 2000-code ramp record with one line that is not a number (line 1001) |
