@@ -18,9 +18,9 @@ xpd_p       pd_b        pd          vdda     vdda  sg13_lv_pmos w=0.3u  l=0.13u 
 xpd_n       pd_b        pd          vss      vss   sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ minimum logic
 xeval_p1    evaluate_b  strobe      vdda     vdda  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ reset edge is not critical
 xeval_p2    evaluate_b  pd_b        vdda     vdda  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ reset edge is not critical
-xeval_n1    evaluate_b  strobe      stack_e  vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ stack of two, fast strobe edge
-xeval_n2    stack_e     pd_b        vss      vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ stack of two, fast strobe edge
-xeval_p     evaluate    evaluate_b  vdda     vdda  sg13_lv_pmos w=3u    l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ about 30 fF of tail and reset gates
+xeval_n1    evaluate_b  strobe      stack_e  vss   sg13_lv_nmos w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ stack of two, fast strobe edge
+xeval_n2    stack_e     pd_b        vss      vss   sg13_lv_nmos w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ stack of two, fast strobe edge
+xeval_p     evaluate    evaluate_b  vdda     vdda  sg13_lv_pmos w=6u     l=0.13u  ng=4 as=1.59p   ad=1.14p   ps=11.1u   pd=7.52u   $ about 70 fF of tail and reset gates
 xeval_n     evaluate    evaluate_b  vss      vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ reset edge is not critical
 
 * ------------------------------------------------------------------
@@ -32,15 +32,15 @@ xreset_pa   preamp_a    evaluate    vdda     vdda  sg13_lv_pmos w=0.6u  l=0.13u 
 xreset_pb   preamp_b    evaluate    vdda     vdda  sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u   $ recharges 60 fF in 2 ns
 
 * MOS load to hold the integrated charge, and so the noise, at ff
-xload_a     vss         preamp_a    vss      vss   sg13_lv_nmos w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 13 fF, noise 0.26 mV at ff
-xload_b     vss         preamp_b    vss      vss   sg13_lv_nmos w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 13 fF, noise 0.26 mV at ff
+xload_a     vss         preamp_a    vss      vss   sg13_lv_nmos w=10u    l=0.5u   ng=5 as=2.2p    ad=2.2p    ps=14.2u   pd=14.2u   $ same channel as the trim unit, so the step tracks Cox
+xload_b     vss         preamp_b    vss      vss   sg13_lv_nmos w=10u    l=0.5u   ng=5 as=2.2p    ad=2.2p    ps=14.2u   pd=14.2u   $ same channel as the trim unit, so the step tracks Cox
 
 * ------------------------------------------------------------------
 * Dynamic gain stage
 * ------------------------------------------------------------------
 
-xgain_a     gain_a      preamp_a    vdda     vdda  sg13_lv_pmos w=2u    l=0.26u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 0.52 um2 keeps its offset to a few mV
-xgain_b     gain_b      preamp_b    vdda     vdda  sg13_lv_pmos w=2u    l=0.26u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 0.52 um2 keeps its offset to a few mV
+xgain_a     gain_a      preamp_a    vdda     vdda  sg13_lv_pmos w=4u     l=0.26u  ng=2 as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u   $ 1 um2, its offset divided by the preamp gain
+xgain_b     gain_b      preamp_b    vdda     vdda  sg13_lv_pmos w=4u     l=0.26u  ng=2 as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u   $ 1 um2, its offset divided by the preamp gain
 xreset_ga   gain_a      evaluate_b  vss      vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ reset only
 xreset_gb   gain_b      evaluate_b  vss      vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ reset only
 
@@ -66,24 +66,24 @@ xreset_sb   source_b    evaluate    vdda     vdda  sg13_lv_pmos w=0.3u  l=0.13u 
 * The latch nodes see only these two equal inverters. With the SR gates
 * on them directly, their load followed the held decision and gave
 * over 1 mV of hysteresis.
-xdecide_pa  decide_a    latch_a     vdda     vdda  sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ drives one NOR input
-xdecide_na  decide_a    latch_a     vss      vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ drives one NOR input
-xdecide_pb  decide_b    latch_b     vdda     vdda  sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ drives one NOR input
-xdecide_nb  decide_b    latch_b     vss      vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ drives one NOR input
+xdecide_pa  decide_a    latch_a     vdda     vdda  sg13_lv_pmos w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ drives one NOR input
+xdecide_na  decide_a    latch_a     vss      vss   sg13_lv_nmos w=1u     l=0.13u  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ drives one NOR input
+xdecide_pb  decide_b    latch_b     vdda     vdda  sg13_lv_pmos w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ drives one NOR input
+xdecide_nb  decide_b    latch_b     vss      vss   sg13_lv_nmos w=1u     l=0.13u  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ drives one NOR input
 
 * outp = nor(decide_b, outn, pd), low in power-down
-xsetp_p1    stack_p1    pd          vdda     vdda  sg13_lv_pmos w=3u    l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ stack of three, 20 fF load
-xsetp_p2    stack_p2    outn        stack_p1 vdda  sg13_lv_pmos w=3u    l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ stack of three, 20 fF load
-xsetp_p3    outp        decide_b    stack_p2 vdda  sg13_lv_pmos w=3u    l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ stack of three, 20 fF load
-xsetp_n1    outp        decide_b    vss      vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ 20 fF load
-xsetp_n2    outp        outn        vss      vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ 20 fF load
+xsetp_p1    stack_p1    pd          vdda     vdda  sg13_lv_pmos w=6u     l=0.13u  ng=4 as=1.59p   ad=1.14p   ps=11.1u   pd=7.52u   $ stack of three, 20 fF load
+xsetp_p2    stack_p2    outn        stack_p1 vdda  sg13_lv_pmos w=6u     l=0.13u  ng=4 as=1.59p   ad=1.14p   ps=11.1u   pd=7.52u   $ stack of three, 20 fF load
+xsetp_p3    outp        decide_b    stack_p2 vdda  sg13_lv_pmos w=6u     l=0.13u  ng=4 as=1.59p   ad=1.14p   ps=11.1u   pd=7.52u   $ stack of three, 20 fF load
+xsetp_n1    outp        decide_b    vss      vss   sg13_lv_nmos w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ 20 fF load
+xsetp_n2    outp        outn        vss      vss   sg13_lv_nmos w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ 20 fF load
 xsetp_n3    outp        pd          vss      vss   sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ power-down level only
 
 * outn = nor(decide_a, outp)
-xsetn_p1    stack_n1    outp        vdda     vdda  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ stack of two, 20 fF load
-xsetn_p2    outn        decide_a    stack_n1 vdda  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ stack of two, 20 fF load
-xsetn_n1    outn        decide_a    vss      vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ 20 fF load
-xsetn_n2    outn        outp        vss      vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ 20 fF load
+xsetn_p1    stack_n1    outp        vdda     vdda  sg13_lv_pmos w=4u     l=0.13u  ng=2 as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u   $ stack of two, 20 fF load
+xsetn_p2    outn        decide_a    stack_n1 vdda  sg13_lv_pmos w=4u     l=0.13u  ng=2 as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u   $ stack of two, 20 fF load
+xsetn_n1    outn        decide_a    vss      vss   sg13_lv_nmos w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ 20 fF load
+xsetn_n2    outn        outp        vss      vss   sg13_lv_nmos w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ 20 fF load
 
 * ------------------------------------------------------------------
 * Trim drivers
@@ -129,26 +129,26 @@ xdrive_nc   bank_cal    cal         vss      vss   sg13_lv_nmos w=0.15u l=0.13u 
 * vdda. Code c turns on c units on preamp_b and 63 - c on preamp_a,
 * so the total load does not change with the code. Bits are built of
 * unit fingers to keep the binary ratios.
-xbank_a5    bank_a5     preamp_a    bank_a5  vss   sg13_lv_nmos w=16u   l=0.13u ng=32 as=3.19p  ad=3.04p  ps=29.76u pd=28.16u $ 32 units
-xbank_a4    bank_a4     preamp_a    bank_a4  vss   sg13_lv_nmos w=8u    l=0.13u ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u $ 16 units
-xbank_a3    bank_a3     preamp_a    bank_a3  vss   sg13_lv_nmos w=4u    l=0.13u ng=8  as=0.91p  ad=0.76p  ps=8.64u  pd=7.04u  $ 8 units
-xbank_a2    bank_a2     preamp_a    bank_a2  vss   sg13_lv_nmos w=2u    l=0.13u ng=4  as=0.53p  ad=0.38p  ps=5.12u  pd=3.52u  $ 4 units
-xbank_a1    bank_a1     preamp_a    bank_a1  vss   sg13_lv_nmos w=1u    l=0.13u ng=2  as=0.34p  ad=0.19p  ps=3.36u  pd=1.76u  $ 2 units
-xbank_a0    bank_a0     preamp_a    bank_a0  vss   sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ unit, 1.34 mV step at ff on the schematic
-xbank_afix  vss         preamp_a    vss      vss   sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ always on, balances code 32
-xbank_b5    bank_b5     preamp_b    bank_b5  vss   sg13_lv_nmos w=16u   l=0.13u ng=32 as=3.19p  ad=3.04p  ps=29.76u pd=28.16u $ 32 units
-xbank_b4    bank_b4     preamp_b    bank_b4  vss   sg13_lv_nmos w=8u    l=0.13u ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u $ 16 units
-xbank_b3    bank_b3     preamp_b    bank_b3  vss   sg13_lv_nmos w=4u    l=0.13u ng=8  as=0.91p  ad=0.76p  ps=8.64u  pd=7.04u  $ 8 units
-xbank_b2    bank_b2     preamp_b    bank_b2  vss   sg13_lv_nmos w=2u    l=0.13u ng=4  as=0.53p  ad=0.38p  ps=5.12u  pd=3.52u  $ 4 units
-xbank_b1    bank_b1     preamp_b    bank_b1  vss   sg13_lv_nmos w=1u    l=0.13u ng=2  as=0.34p  ad=0.19p  ps=3.36u  pd=1.76u  $ 2 units
-xbank_b0    bank_b0     preamp_b    bank_b0  vss   sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ unit, 1.34 mV step at ff on the schematic
-xbank_bfix  vdda        preamp_b    vdda     vss   sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ always off, matches xbank_afix
+xbank_a5    bank_a5     preamp_a    bank_a5  vss   sg13_lv_nmos w=4.8u   l=0.5u   ng=16 as=1p      ad=0.912p  ps=12.1u   pd=10.9u   $ 32 units
+xbank_a4    bank_a4     preamp_a    bank_a4  vss   sg13_lv_nmos w=2.4u   l=0.5u   ng=8 as=0.546p  ad=0.456p  ps=6.64u   pd=5.44u   $ 16 units
+xbank_a3    bank_a3     preamp_a    bank_a3  vss   sg13_lv_nmos w=1.2u   l=0.5u   ng=4 as=0.318p  ad=0.228p  ps=3.92u   pd=2.72u   $ 8 units
+xbank_a2    bank_a2     preamp_a    bank_a2  vss   sg13_lv_nmos w=0.6u   l=0.5u   ng=2 as=0.204p  ad=0.114p  ps=2.56u   pd=1.36u   $ 4 units
+xbank_a1    bank_a1     preamp_a    bank_a1  vss   sg13_lv_nmos w=0.3u   l=0.5u   as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   $ 2 units
+xbank_a0    bank_a0     preamp_a    bank_a0  vss   sg13_lv_nmos w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   $ unit
+xbank_afix  vss         preamp_a    vss      vss   sg13_lv_nmos w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   $ always on, balances code 32
+xbank_b5    bank_b5     preamp_b    bank_b5  vss   sg13_lv_nmos w=4.8u   l=0.5u   ng=16 as=1p      ad=0.912p  ps=12.1u   pd=10.9u   $ 32 units
+xbank_b4    bank_b4     preamp_b    bank_b4  vss   sg13_lv_nmos w=2.4u   l=0.5u   ng=8 as=0.546p  ad=0.456p  ps=6.64u   pd=5.44u   $ 16 units
+xbank_b3    bank_b3     preamp_b    bank_b3  vss   sg13_lv_nmos w=1.2u   l=0.5u   ng=4 as=0.318p  ad=0.228p  ps=3.92u   pd=2.72u   $ 8 units
+xbank_b2    bank_b2     preamp_b    bank_b2  vss   sg13_lv_nmos w=0.6u   l=0.5u   ng=2 as=0.204p  ad=0.114p  ps=2.56u   pd=1.36u   $ 4 units
+xbank_b1    bank_b1     preamp_b    bank_b1  vss   sg13_lv_nmos w=0.3u   l=0.5u   as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   $ 2 units
+xbank_b0    bank_b0     preamp_b    bank_b0  vss   sg13_lv_nmos w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   $ unit
+xbank_bfix  vdda        preamp_b    vdda     vss   sg13_lv_nmos w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   $ always off, matches xbank_afix
 
 * ------------------------------------------------------------------
 * Calibration capacitor
 * ------------------------------------------------------------------
 
-xcal_a      bank_cal    preamp_a    bank_cal vss   sg13_lv_nmos w=0.75u l=0.13u       as=0.255p ad=0.255p ps=2.18u  pd=2.18u  $ 1.5 units, 0.75 step
-xcal_b      vdda        preamp_b    vdda     vss   sg13_lv_nmos w=0.75u l=0.13u       as=0.255p ad=0.255p ps=2.18u  pd=2.18u  $ always off, matches xcal_a
+xcal_a      bank_cal    preamp_a    bank_cal vss   sg13_lv_nmos w=0.225u l=0.5u   as=0.0765p ad=0.0765p ps=1.13u   pd=1.13u   $ 1.5 units, 0.75 step
+xcal_b      vdda        preamp_b    vdda     vss   sg13_lv_nmos w=0.225u l=0.5u   as=0.0765p ad=0.0765p ps=1.13u   pd=1.13u   $ always off, matches xcal_a
 
 .ends comparator

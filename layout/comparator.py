@@ -30,19 +30,19 @@ DEVICES = {
     "xpd_n":       (N,     0.15,  0.13,  1,       "pd_b",       "pd",         "vss"),
     "xeval_p1":    (P,     0.5,   0.13,  1,       "evaluate_b", "strobe",     "vdda"),
     "xeval_p2":    (P,     0.5,   0.13,  1,       "evaluate_b", "pd_b",       "vdda"),
-    "xeval_n1":    (N,     1.0,   0.13,  1,       "evaluate_b", "strobe",     "stack_e"),
-    "xeval_n2":    (N,     1.0,   0.13,  1,       "stack_e",    "pd_b",       "vss"),
-    "xeval_p":     (P,     3.0,   0.13,  2,       "evaluate",   "evaluate_b", "vdda"),
+    "xeval_n1":    (N,     2.0,   0.13,  1,       "evaluate_b", "strobe",     "stack_e"),
+    "xeval_n2":    (N,     2.0,   0.13,  1,       "stack_e",    "pd_b",       "vss"),
+    "xeval_p":     (P,     6.0,   0.13,  4,       "evaluate",   "evaluate_b", "vdda"),
     "xeval_n":     (N,     1.0,   0.13,  1,       "evaluate",   "evaluate_b", "vss"),
-    "xin_a":       (N,     5.0,   0.5,   4,       "preamp_a",   "inp",        "tail"),
-    "xin_b":       (N,     5.0,   0.5,   4,       "preamp_b",   "inn",        "tail"),
-    "xtail":       (N,     1.5,   0.5,   2,       "tail",       "evaluate",   "vss"),
+    "xin_a":       (N,     14.0,  0.35,  8,       "preamp_a",   "inp",        "tail"),
+    "xin_b":       (N,     14.0,  0.35,  8,       "preamp_b",   "inn",        "tail"),
+    "xtail":       (N,     6.0,   0.5,   4,       "tail",       "evaluate",   "vss"),
     "xreset_pa":   (P,     0.6,   0.13,  1,       "preamp_a",   "evaluate",   "vdda"),
     "xreset_pb":   (P,     0.6,   0.13,  1,       "preamp_b",   "evaluate",   "vdda"),
-    "xload_a":     (N,     2.0,   0.5,   1,       "vss",        "preamp_a",   "vss"),
-    "xload_b":     (N,     2.0,   0.5,   1,       "vss",        "preamp_b",   "vss"),
-    "xgain_a":     (P,     2.0,   0.26,  1,       "gain_a",     "preamp_a",   "vdda"),
-    "xgain_b":     (P,     2.0,   0.26,  1,       "gain_b",     "preamp_b",   "vdda"),
+    "xload_a":     (N,     10.0,  0.5,   5,       "vss",        "preamp_a",   "vss"),
+    "xload_b":     (N,     10.0,  0.5,   5,       "vss",        "preamp_b",   "vss"),
+    "xgain_a":     (P,     4.0,   0.26,  2,       "gain_a",     "preamp_a",   "vdda"),
+    "xgain_b":     (P,     4.0,   0.26,  2,       "gain_b",     "preamp_b",   "vdda"),
     "xreset_ga":   (N,     0.5,   0.13,  1,       "gain_a",     "evaluate_b", "vss"),
     "xreset_gb":   (N,     0.5,   0.13,  1,       "gain_b",     "evaluate_b", "vss"),
     "xlatch_ia":   (N,     1.0,   0.13,  1,       "source_a",   "gain_a",     "vss"),
@@ -55,49 +55,50 @@ DEVICES = {
     "xreset_lb":   (P,     0.5,   0.13,  1,       "latch_b",    "evaluate",   "vdda"),
     "xreset_sa":   (P,     0.3,   0.13,  1,       "source_a",   "evaluate",   "vdda"),
     "xreset_sb":   (P,     0.3,   0.13,  1,       "source_b",   "evaluate",   "vdda"),
-    "xdecide_pa":  (P,     1.0,   0.13,  1,       "decide_a",   "latch_a",    "vdda"),
-    "xdecide_na":  (N,     0.5,   0.13,  1,       "decide_a",   "latch_a",    "vss"),
-    "xdecide_pb":  (P,     1.0,   0.13,  1,       "decide_b",   "latch_b",    "vdda"),
-    "xdecide_nb":  (N,     0.5,   0.13,  1,       "decide_b",   "latch_b",    "vss"),
-    "xsetp_p1":    (P,     3.0,   0.13,  2,       "stack_p1",   "pd",         "vdda"),
-    "xsetp_p2":    (P,     3.0,   0.13,  2,       "stack_p2",   "outn",       "stack_p1"),
-    "xsetp_p3":    (P,     3.0,   0.13,  2,       "outp",       "decide_b",   "stack_p2"),
-    "xsetp_n1":    (N,     1.0,   0.13,  1,       "outp",       "decide_b",   "vss"),
-    "xsetp_n2":    (N,     1.0,   0.13,  1,       "outp",       "outn",       "vss"),
+    "xdecide_pa":  (P,     2.0,   0.13,  1,       "decide_a",   "latch_a",    "vdda"),
+    "xdecide_na":  (N,     1.0,   0.13,  1,       "decide_a",   "latch_a",    "vss"),
+    "xdecide_pb":  (P,     2.0,   0.13,  1,       "decide_b",   "latch_b",    "vdda"),
+    "xdecide_nb":  (N,     1.0,   0.13,  1,       "decide_b",   "latch_b",    "vss"),
+    "xsetp_p1":    (P,     6.0,   0.13,  4,       "stack_p1",   "pd",         "vdda"),
+    "xsetp_p2":    (P,     6.0,   0.13,  4,       "stack_p2",   "outn",       "stack_p1"),
+    "xsetp_p3":    (P,     6.0,   0.13,  4,       "outp",       "decide_b",   "stack_p2"),
+    "xsetp_n1":    (N,     2.0,   0.13,  1,       "outp",       "decide_b",   "vss"),
+    "xsetp_n2":    (N,     2.0,   0.13,  1,       "outp",       "outn",       "vss"),
     "xsetp_n3":    (N,     0.3,   0.13,  1,       "outp",       "pd",         "vss"),
-    "xsetn_p1":    (P,     2.0,   0.13,  1,       "stack_n1",   "outp",       "vdda"),
-    "xsetn_p2":    (P,     2.0,   0.13,  1,       "outn",       "decide_a",   "stack_n1"),
-    "xsetn_n1":    (N,     1.0,   0.13,  1,       "outn",       "decide_a",   "vss"),
-    "xsetn_n2":    (N,     1.0,   0.13,  1,       "outn",       "outp",       "vss"),
+    "xsetn_p1":    (P,     4.0,   0.13,  2,       "stack_n1",   "outp",       "vdda"),
+    "xsetn_p2":    (P,     4.0,   0.13,  2,       "outn",       "decide_a",   "stack_n1"),
+    "xsetn_n1":    (N,     2.0,   0.13,  1,       "outn",       "decide_a",   "vss"),
+    "xsetn_n2":    (N,     2.0,   0.13,  1,       "outn",       "outp",       "vss"),
     "xdrive_pc":   (P,     0.15,  0.13,  1,       "bank_cal",   "cal",        "vdda"),
     "xdrive_nc":   (N,     0.15,  0.13,  1,       "bank_cal",   "cal",        "vss"),
-    "xbank_afix":  (N,     0.5,   0.13,  1,       "vss",        "preamp_a",   "vss"),
-    "xbank_bfix":  (N,     0.5,   0.13,  1,       "vdda",       "preamp_b",   "vdda"),
-    "xcal_a":      (N,     0.75,  0.13,  1,       "bank_cal",   "preamp_a",   "bank_cal"),
-    "xcal_b":      (N,     0.75,  0.13,  1,       "vdda",       "preamp_b",   "vdda"),
+    "xbank_afix":  (N,     0.15,  0.5,   1,       "vss",        "preamp_a",   "vss"),
+    "xbank_bfix":  (N,     0.15,  0.5,   1,       "vdda",       "preamp_b",   "vdda"),
+    "xcal_a":      (N,     0.225, 0.5,   1,       "bank_cal",   "preamp_a",   "bank_cal"),
+    "xcal_b":      (N,     0.225, 0.5,   1,       "vdda",       "preamp_b",   "vdda"),
 }
 
-# Trim bits: each bank bit is built of unit fingers, and its four
-# drivers have the width of that bit.
-UNIT = (0.5, 0.13)
+# Trim bits: the unit is one finger of 0.15 x 0.5 um, and bits 1 to 5
+# are fingers of twice its width. Each bank bit is one device, and its
+# four drivers have the width of that bit.
+UNIT_LENGTH = 0.5
 TRIM = {
-    # bit  units  driver w  driver fingers
-    5:     (32,    2.4,      2),
-    4:     (16,    1.2,      1),
-    3:     (8,     0.6,      1),
-    2:     (4,     0.3,      1),
-    1:     (2,     0.15,     1),
-    0:     (1,     0.15,     1),
+    # bit  width  fingers  driver w  driver fingers
+    5:     (4.8,   16,      2.4,      2),
+    4:     (2.4,   8,       1.2,      1),
+    3:     (1.2,   4,       0.6,      1),
+    2:     (0.6,   2,       0.3,      1),
+    1:     (0.3,   1,       0.15,     1),
+    0:     (0.15,  1,       0.15,     1),
 }
 
-for bit, (units, width, fingers) in TRIM.items():
+for bit, (bank_width, bank_fingers, width, fingers) in TRIM.items():
     a, b, trim = f"bank_a{bit}", f"bank_b{bit}", f"trim{bit}"
     DEVICES[f"xdrive_pb{bit}"] = (P, width, 0.13, fingers, b, trim, "vdda")
     DEVICES[f"xdrive_nb{bit}"] = (N, width, 0.13, fingers, b, trim, "vss")
     DEVICES[f"xdrive_pa{bit}"] = (P, width, 0.13, fingers, a, b, "vdda")
     DEVICES[f"xdrive_na{bit}"] = (N, width, 0.13, fingers, a, b, "vss")
-    DEVICES[f"xbank_a{bit}"] = (N, UNIT[0] * units, UNIT[1], units, a, "preamp_a", a)
-    DEVICES[f"xbank_b{bit}"] = (N, UNIT[0] * units, UNIT[1], units, b, "preamp_b", b)
+    DEVICES[f"xbank_a{bit}"] = (N, bank_width, UNIT_LENGTH, bank_fingers, a, "preamp_a", a)
+    DEVICES[f"xbank_b{bit}"] = (N, bank_width, UNIT_LENGTH, bank_fingers, b, "preamp_b", b)
 
 Device = namedtuple("Device", "model width length fingers drain gate source")
 DEVICES = {name: Device(*values) for name, values in DEVICES.items()}
@@ -129,7 +130,7 @@ ROWS = [
     ("n", f"ptap {DRIVE_A.format(side='na')} xdrive_nc {DRIVE_B.format(side='nb')} ptap"),
     ("n", "ptap dummy:xbank_a5 xbank_a5 xbank_a0 xbank_afix | xbank_bfix xbank_b0 xbank_b5 dummy:xbank_b5 ptap"),
     ("n", f"ptap dummy:xbank_a4 {BANK_A} xcal_a | xcal_b {BANK_B} dummy:xbank_b4 ptap"),
-    ("n", "ptap xload_a xtail/2 dummy:xin_a xin_a:2+xin_b:4+xin_a:2 dummy:xin_b xtail/2 xload_b ptap"),
+    ("n", "ptap xload_a xtail/2 dummy:xin_a xin_a:4+xin_b:8+xin_a:4 dummy:xin_b xtail/2 xload_b ptap"),
     ("p", "ntap xreset_sa xreset_la xdecide_pa xlatch_pa xreset_pa xgain_a | xgain_b xreset_pb xlatch_pb xdecide_pb xreset_lb xreset_sb ntap"),
     ("n", "ptap xdecide_na xreset_ga xlatch_ia+xlatch_na | xlatch_nb+xlatch_ib xreset_gb xdecide_nb ptap"),
     ("n", "ptap xeval_n1+xeval_n2 xeval_n xsetn_n1+xsetn_n2 | xsetp_n1+xsetp_n2 xsetp_n3 xpd_n ptap"),

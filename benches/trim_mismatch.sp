@@ -1,0 +1,130 @@
+comparator trim reach and carry step with mismatch testbench
+* ------------------------------------------------------------------
+* trim_mismatch.sp  trip points at codes 32, 31, 0 and 63
+* ------------------------------------------------------------------
+
+* One mismatch sample a run. Four successive approximations of the
+* trip point follow each other: code 32 (the offset before trim), code
+* 31 (the 31 to 32 carry, the largest of the bank), then codes 0 and 63
+* (the reach either way and the nominal step of this sample).
+
+* ------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------
+
+vsupply   supply   0  {vdd}
+rsupply   supply   vdda  1
+vground   vss      0  0
+vhigh     high     0  {vdd}
+
+* ------------------------------------------------------------------
+* Strobe
+* ------------------------------------------------------------------
+
+* 16 MHz clock: strobe j high on its low phase, from 31.25 ns + j * 62.5 ns
+vstrobe   strobe_drive  0  pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
+rstrobe   strobe_drive  strobe  100
+rpd       vss      pd  100
+rcal      vss      cal  100
+
+* ------------------------------------------------------------------
+* Codes
+* ------------------------------------------------------------------
+
+* Code 32 for strobes 0 to 10, 31 for 11 to 19, 0 for 20 to 30 and 63
+* for 31 to 41. Each change comes 6 ns after the last move of a search.
+vcode     code     0  pwl(
++ 0n        32
++ 696n      32    696.1n    31
++ 1258.5n   31    1258.6n   0
++ 1946n     0     1946.1n   63 )
+
+btrim5    trim5_drive  0  v = v(high) * (floor(v(code) / 32 + 1e-6) - 2 * floor(v(code) / 64 + 1e-6))
+btrim4    trim4_drive  0  v = v(high) * (floor(v(code) / 16 + 1e-6) - 2 * floor(v(code) / 32 + 1e-6))
+btrim3    trim3_drive  0  v = v(high) * (floor(v(code) / 8 + 1e-6) - 2 * floor(v(code) / 16 + 1e-6))
+btrim2    trim2_drive  0  v = v(high) * (floor(v(code) / 4 + 1e-6) - 2 * floor(v(code) / 8 + 1e-6))
+btrim1    trim1_drive  0  v = v(high) * (floor(v(code) / 2 + 1e-6) - 2 * floor(v(code) / 4 + 1e-6))
+btrim0    trim0_drive  0  v = v(high) * (floor(v(code) + 1e-6) - 2 * floor(v(code) / 2 + 1e-6))
+rtrim5    trim5_drive  trim5  100
+rtrim4    trim4_drive  trim4  100
+rtrim3    trim3_drive  trim3  100
+rtrim2    trim2_drive  trim2  100
+rtrim1    trim1_drive  trim1  100
+rtrim0    trim0_drive  trim0  100
+
+* ------------------------------------------------------------------
+* Successive approximation of the trip point
+* ------------------------------------------------------------------
+
+* acc holds the differential input. A 1 ns window 2.5 ns after the
+* end of strobe j moves it by the step of that strobe, down when outp
+* is high and up when it is low. The search at code 31 starts from the
+* trip point at code 32 with steps from 4 mV, so it resolves the carry
+* to 16 uV. The searches at codes 0 and 63 start from zero with steps
+* from 32 mV (reach 64 mV, last step 31 uV).
+vwindow   window   0  pulse(0 1 65n 0.1n 0.1n 0.9n 62.5n)
+vclear    clear    0  pwl(0n 0 1259.5n 0 1259.6n 1 1269.5n 1 1269.6n 0
++                         1947n 0 1947.1n 1 1957n 1 1957.1n 0)
+bstep     step     0  v = (time - 31.25n) / 62.5n < 11 ? 0.032 * pow(0.5, floor((time - 31.25n) / 62.5n)) :
++                         (time - 31.25n) / 62.5n < 20 ? 0.004 * pow(0.5, floor((time - 31.25n) / 62.5n) - 11) :
++                         (time - 31.25n) / 62.5n < 31 ? 0.032 * pow(0.5, floor((time - 31.25n) / 62.5n) - 20) :
++                         (time - 31.25n) / 62.5n < 42 ? 0.032 * pow(0.5, floor((time - 31.25n) / 62.5n) - 31) : 0
+
+cacc      acc      0  1n
+racc      acc      0  1e12   $ DC path only: a time constant of 1000 s
+bmove     0        acc  i = 1n / 1n * v(window) * v(step) * (1 - 2 * u(v(outp) - 0.5 * v(high)))
+bclear    acc      0    i = 1n / 0.1n * v(clear) * v(acc)
+
+* ------------------------------------------------------------------
+* Inputs through the DAC impedance
+* ------------------------------------------------------------------
+
+bsourcep  sourcep  0  v = 0.45 + 0.5 * v(acc)
+bsourcen  sourcen  0  v = 0.45 - 0.5 * v(acc)
+rsourcep  sourcep  inp  100
+rsourcen  sourcen  inn  100
+cdacp     inp      0  1.3p
+cdacn     inn      0  1.3p
+
+* ------------------------------------------------------------------
+* Comparator and loads
+* ------------------------------------------------------------------
+
+xcomparator inp inn strobe cal outp outn trim5 trim4 trim3 trim2 trim1 trim0 pd vdda vss comparator
+cloadp    outp     0  20f
+cloadn    outn     0  20f
+
+.control
+set num_threads=1
+save v(acc) v(outp)
+* steps of up to 0.2 ns, as in the nominal trim sweep
+tran 0.5n 2635n 0 0.2n
+
+* ------------------------------------------------------------------
+* Trip points, offset, reach and carry
+* ------------------------------------------------------------------
+
+meas tran trip_32 find v(acc) at=693n
+meas tran trip_31 find v(acc) at=1255.5n
+meas tran trip_0  find v(acc) at=1943n
+meas tran trip_63 find v(acc) at=2630.5n
+
+* Raising the code lowers the trip point. An offset above zero needs
+* the reach upward, from code 32 to 63, and one below zero the reach
+* downward.
+let offset_mv       = trip_32 * 1000
+let reach_down_mv   = (trip_0 - trip_32) * 1000
+let reach_up_mv     = (trip_32 - trip_63) * 1000
+let step_nominal_mv = (trip_0 - trip_63) * 1000 / 63
+let carry_steps     = (trip_31 - trip_32) * 1000 / step_nominal_mv
+let offset_reach    = offset_mv / reach_down_mv
+if offset_mv gt 0
+  let offset_reach = offset_mv / reach_up_mv
+end
+print offset_mv reach_down_mv reach_up_mv step_nominal_mv carry_steps offset_reach
+
+* CPU seconds of the analyses, for the CI log
+rusage time
+.endc
+
+.end
