@@ -154,6 +154,7 @@ HEAD = 0.3
 GATE_CUT = 0.25    # contact above the finger ends
 INSET = 0.6        # a long strap's contact from its end
 PAD = 0.31         # Metal1 over a gate contact, over the minimum area
+COVER = 0.05       # Metal1 past a stripe contact, above and below
 LANDING = 0.45     # Metal1 under a stripe via, 0.21 wide, over the minimum area
 MARGIN = 0.5       # row to its nearest track
 SPLIT = 0.63       # between the gate tracks of one row and the stripe tracks of the next
@@ -229,6 +230,8 @@ class Item:
             self.active += found
         self.width = self.active.width()
         self.metal, self.gates = boxes("metal1"), boxes("poly")
+        cuts = boxes("cont")
+        self.bare = [stripe for stripe in self.metal if self.fingers and not any(stripe.overlaps(cut) for cut in cuts)]
         if self.fingers and (len(self.metal) != len(self.fingers) + 1 or len(self.gates) != len(self.fingers)):
             raise SystemExit(f"comparator.py: {text} drew {len(self.metal)} stripes and {len(self.gates)} gates")
         self.top = max([gate.top + BAR for gate in self.gates] or [self.active.top])
@@ -445,6 +448,15 @@ def main():
         base = row_y[index]
         for place, item in items:
             top.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(place, base)))
+
+            # The kit's PCell rounds the contact count of a 0.225 um
+            # stripe down to zero and leaves it floating. Each bare
+            # stripe gets one contact centred on its pad.
+            for stripe in item.bare:
+                x, y = place + stripe.center().x, base + item.active.center().y
+                square(top, layout, "cont", x, y, CUT)
+                box(top, layout, "metal1", x - CUT / 2, y - CUT / 2 - COVER, x + CUT / 2, y + CUT / 2 + COVER)
+
         if well == "p":
             high = max(item.active.top for _, item in items)
             box(top, layout, "nwell", items[0][0] - 0.31, base - 0.31, items[-1][0] + items[-1][1].width + 0.31, base + high + 0.31)
