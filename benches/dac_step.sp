@@ -108,10 +108,11 @@ xdacn  topn lsbn set8 set7 set6 set5 set4 set3 set2 set1 set0
 + dirn8 dirn7 dirn6 dirn5 dirn4 dirn3 dirn2 dirn1 dirn0
 + reset pd vdda vss vref vcm vrefn cdac_half
 
-* load estimates: comparator input and bootstrap switch junction
-ccompp topp 0 15f
+* load estimates: comparator input and bootstrap switch junction. The
+* extracted comparator takes 19 to 21 fF in reset, when the DAC steps.
+ccompp topp 0 21f
 cbootp topp 0 10f
-ccompn topn 0 15f
+ccompn topn 0 21f
 cbootn topn 0 10f
 
 * ------------------------------------------------------------------

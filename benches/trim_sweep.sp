@@ -161,16 +161,6 @@ let cal_shift_steps = (trips[24] - trips[12]) / step_nominal_mv
 print trip_mid_mv step_nominal_mv step_max_mv step_min_mv step_ratio
 print reach_down_mv reach_up_mv cal_shift_steps
 
-* Offset sigma of the 5 x 0.5 um input pair from the kit's threshold
-* mismatch of the LV NMOS (3.9 mV um per device). The current-factor
-* term adds under 1 % and is left out.
-let sigma_offset_mv = sqrt(2) * 3.9 / sqrt(5 * 0.5)
-let reach_sigma = reach_down_mv / sigma_offset_mv
-if reach_up_mv lt reach_down_mv
-  let reach_sigma = reach_up_mv / sigma_offset_mv
-end
-print sigma_offset_mv reach_sigma
-
 * CPU seconds of the analyses, for the CI log
 rusage time
 .endc
