@@ -6,6 +6,7 @@ CORNER  ?= tt
 VDD     ?= 1.2
 TEMP    ?= 27
 SAMPLES ?= 30
+CAL_CORES ?= 1
 
 CONFIG  := signoff/cisar.toml
 COMPARATOR_CONFIG := signoff/comparator.toml
@@ -75,11 +76,14 @@ MC_SAMPLES ?= 8
 convert-mc: all
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) convert --corner $(MC_CORNERS) --samples $(MC_SAMPLES) --out $(BUILD)/convert-mc
 
+# SEED draws another fixed set of samples; CI uses the default draw.
+SEED ?=
+
 cal-mc: CORNER = ff
 cal-mc: TEMP = 125
 cal-mc: VDD = 1.32
 cal-mc: all
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) calibrate --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples $(SAMPLES)
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) calibrate --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples $(SAMPLES) $(if $(SEED),--seed $(SEED)) $(if $(CAL_OUT),--out $(CAL_OUT)) -j $(CAL_CORES)
 
 # The model fitted to one corner's block runs, at that corner's own
 # supply and temperature

@@ -117,6 +117,12 @@ cloadn    outn   0  20f
 * into the edge of a set input, with the node capacitance in place.
 .option abstol=1e-11
 
+
+* The comparator decides here with no XSPICE device in the deck, so
+* trtol is set to the 1 that ngspice takes where one is present. A
+* looser trtol let the step span a whole latch decision, and Newton
+* diverged (note "Calibrate stop at a comparator decision").
+.option trtol=1
 .control
 set num_threads=1
 save v(topp) v(topn)

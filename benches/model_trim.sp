@@ -93,6 +93,12 @@ xcomparator inp inn strobe cal outp outn trim5 trim4 trim3 trim2 trim1 trim0 pd 
 cloadp    outp     0  20f
 cloadn    outn     0  20f
 
+
+* The comparator decides here with no XSPICE device in the deck, so
+* trtol is set to the 1 that ngspice takes where one is present. A
+* looser trtol let the step span a whole latch decision, and Newton
+* diverged (note "Calibrate stop at a comparator decision").
+.option trtol=1
 .control
 set num_threads=1
 save v(acc) v(outp)

@@ -74,6 +74,12 @@ fsense_a  0        sense  vhold_a  1
 fsense_b  sense    0      vhold_b  1
 rsense    sense    0      1  noisy=0
 
+
+* The comparator decides here with no XSPICE device in the deck, so
+* trtol is set to the 1 that ngspice takes where one is present. A
+* looser trtol let the step span a whole latch decision, and Newton
+* diverged (note "Calibrate stop at a comparator decision").
+.option trtol=1
 .control
 set num_threads=1
 save v(strobe) v(xcomparator.preamp_a) v(xcomparator.preamp_b) v(xcomparator.gain_a) v(xcomparator.gain_b) v(vdda)

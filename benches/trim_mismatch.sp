@@ -3,10 +3,11 @@ comparator trim reach and carry step with mismatch testbench
 * trim_mismatch.sp  trip points at codes 32, 31, 0 and 63
 * ------------------------------------------------------------------
 
-* One mismatch sample a run. Four successive approximations of the
+* One mismatch sample a run. Three successive approximations of the
 * trip point follow each other: code 32 (the offset before trim), code
-* 31 (the 31 to 32 carry, the largest of the bank), then codes 0 and 63
-* (the reach either way and the nominal step of this sample).
+* 31 (the 31 to 32 carry, the largest of the bank), then code 63 for an
+* offset above zero or code 0 for one below, the end that the wake trim
+* must reach for this sample.
 
 * ------------------------------------------------------------------
 * Supplies
@@ -31,13 +32,17 @@ rcal      vss      cal  100
 * Codes
 * ------------------------------------------------------------------
 
-* Code 32 for strobes 0 to 10, 31 for 11 to 19, 0 for 20 to 30 and 63
-* for 31 to 41. Each change comes 6 ns after the last move of a search.
-vcode     code     0  pwl(
-+ 0n        32
-+ 696n      32    696.1n    31
-+ 1258.5n   31    1258.6n   0
-+ 1946n     0     1946.1n   63 )
+* Code 32 for strobes 0 to 10 and 31 for 11 to 19. side holds the
+* sign of the trip point at code 32 from 694 ns on, and strobes 20 to
+* 30 run at code 63 when it is positive and at code 0 otherwise. Each
+* change comes 6 ns after the last move of a search.
+vcode_lead code_lead 0  pwl(0n 32 696n 32 696.1n 31 1258.5n 31 1258.6n 0)
+vend      end      0  pwl(0n 0 1258.5n 0 1258.6n 1)
+vlatch    latch    0  pwl(0n 0 694n 0 694.1n 1 695n 1 695.1n 0)
+cside     side     0  1n
+rside     side     0  1e12   $ DC path only
+bside     0        side  i = 1n / 0.1n * v(latch) * (u(v(acc)) - v(side))
+bcode     code     0  v = v(code_lead) + 63 * v(end) * u(v(side) - 0.5)
 
 btrim5    trim5_drive  0  v = v(high) * (floor(v(code) / 32 + 1e-6) - 2 * floor(v(code) / 64 + 1e-6))
 btrim4    trim4_drive  0  v = v(high) * (floor(v(code) / 16 + 1e-6) - 2 * floor(v(code) / 32 + 1e-6))
@@ -60,15 +65,13 @@ rtrim0    trim0_drive  trim0  100
 * end of strobe j moves it by the step of that strobe, down when outp
 * is high and up when it is low. The search at code 31 starts from the
 * trip point at code 32 with steps from 4 mV, so it resolves the carry
-* to 16 uV. The searches at codes 0 and 63 start from zero with steps
+* to 16 uV. The search at the end code starts from zero with steps
 * from 32 mV (reach 64 mV, last step 31 uV).
 vwindow   window   0  pulse(0 1 65n 0.1n 0.1n 0.9n 62.5n)
-vclear    clear    0  pwl(0n 0 1259.5n 0 1259.6n 1 1269.5n 1 1269.6n 0
-+                         1947n 0 1947.1n 1 1957n 1 1957.1n 0)
+vclear    clear    0  pwl(0n 0 1259.5n 0 1259.6n 1 1269.5n 1 1269.6n 0)
 bstep     step     0  v = (time - 31.25n) / 62.5n < 11 ? 0.032 * pow(0.5, floor((time - 31.25n) / 62.5n)) :
 +                         (time - 31.25n) / 62.5n < 20 ? 0.004 * pow(0.5, floor((time - 31.25n) / 62.5n) - 11) :
-+                         (time - 31.25n) / 62.5n < 31 ? 0.032 * pow(0.5, floor((time - 31.25n) / 62.5n) - 20) :
-+                         (time - 31.25n) / 62.5n < 42 ? 0.032 * pow(0.5, floor((time - 31.25n) / 62.5n) - 31) : 0
++                         (time - 31.25n) / 62.5n < 31 ? 0.032 * pow(0.5, floor((time - 31.25n) / 62.5n) - 20) : 0
 
 cacc      acc      0  1n
 racc      acc      0  1e12   $ DC path only: a time constant of 1000 s
@@ -94,34 +97,41 @@ xcomparator inp inn strobe cal outp outn trim5 trim4 trim3 trim2 trim1 trim0 pd 
 cloadp    outp     0  20f
 cloadn    outn     0  20f
 
+
+* The comparator decides here with no XSPICE device in the deck, so
+* trtol is set to the 1 that ngspice takes where one is present. A
+* looser trtol let the step span a whole latch decision, and Newton
+* diverged (note "Calibrate stop at a comparator decision").
+.option trtol=1
 .control
 set num_threads=1
-save v(acc) v(outp)
+save v(acc) v(outp) v(side)
 * steps of up to 0.2 ns, as in the nominal trim sweep
-tran 0.5n 2635n 0 0.2n
+tran 0.5n 1948n 0 0.2n
 
 * ------------------------------------------------------------------
 * Trip points, offset, reach and carry
 * ------------------------------------------------------------------
 
-meas tran trip_32 find v(acc) at=693n
-meas tran trip_31 find v(acc) at=1255.5n
-meas tran trip_0  find v(acc) at=1943n
-meas tran trip_63 find v(acc) at=2630.5n
+meas tran trip_32  find v(acc) at=693n
+meas tran trip_31  find v(acc) at=1255.5n
+meas tran trip_end find v(acc) at=1943n
+meas tran side_up  find v(side) at=1943n
 
 * Raising the code lowers the trip point. An offset above zero needs
-* the reach upward, from code 32 to 63, and one below zero the reach
-* downward.
+* the reach upward, from code 32 to 63 (31 codes), and one below zero
+* the reach downward, from code 32 to 0 (32 codes).
 let offset_mv       = trip_32 * 1000
-let reach_down_mv   = (trip_0 - trip_32) * 1000
-let reach_up_mv     = (trip_32 - trip_63) * 1000
-let step_nominal_mv = (trip_0 - trip_63) * 1000 / 63
-let carry_steps     = (trip_31 - trip_32) * 1000 / step_nominal_mv
-let offset_reach    = offset_mv / reach_down_mv
-if offset_mv gt 0
-  let offset_reach = offset_mv / reach_up_mv
+let reach_mv        = (trip_end - trip_32) * 1000
+let codes           = 32
+if side_up gt 0.5
+  let reach_mv      = (trip_32 - trip_end) * 1000
+  let codes         = 31
 end
-print offset_mv reach_down_mv reach_up_mv step_nominal_mv carry_steps offset_reach
+let step_nominal_mv = reach_mv / codes
+let carry_steps     = (trip_31 - trip_32) * 1000 / step_nominal_mv
+let offset_reach    = offset_mv / reach_mv
+print offset_mv reach_mv step_nominal_mv carry_steps offset_reach
 
 * CPU seconds of the analyses, for the CI log
 rusage time
