@@ -29,6 +29,7 @@ ORIGIN = {
     "resolve":    "extracted",
     "noise":      "extracted, .noise estimate",
     "trim_sweep": "extracted",
+    "trim_mismatch": "extracted",
     "powerdown":  "schematic, extracted comparator",
     "dac_step":   "schematic",
     "bootstrap":  "schematic",
@@ -117,7 +118,7 @@ def by_corner(row, where):
     table = {}
     for corner in CORNERS:
         found = [value for place, value in where.items()
-                 if place == corner or place.startswith(f"{corner} sample")]
+                 if place == corner or place.startswith((f"{corner} sample", f"{corner}, "))]
         found = [value for value in found if not math.isnan(value)]
         if found:
             table[corner] = (worst(row, found), len(found))

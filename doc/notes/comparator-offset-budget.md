@@ -94,12 +94,13 @@ from the same cut resolve deck with 60 samples per stage and corner.
 |---|---|---|---|
 | input pair offset sigma | 2.83 mV | 2.89 mV | 2.80 mV |
 | all other devices | 0.72 mV | 0.36 mV | 1.38 mV |
-| whole offset sigma, trim_mismatch (30) | | 2.88 mV | 2.94 mV |
+| whole offset sigma, 30 samples | 2.70 mV (calibrate) | 2.88 mV (trim_mismatch) | 2.94 mV (trim_mismatch) |
 | nominal step, trim_sweep | 0.824 mV | 0.48 mV | 1.221 mV |
 | smaller reach | 25.6 mV | 14.9 mV | 37.9 mV |
 | pair I/gm at the integration point | 77 mV | 46 mV | 114 mV |
 | δ/C from step / (2·I/gm) | 0.53 % | 0.52 % | 0.54 % |
 | 31 to 32 carry with mismatch, range of 30 | | 0.68 to 1.21 steps | 0.68 to 1.21 steps |
+| offset after trim, worst of 30 (calibrate) | 0.62 mV | 0.37 mV | 0.93 mV |
 
 R is now 2.54 and R·s 7.3 mV. The reach at ss is 5.3 s of the whole
 offset (trim_reach_slow, 30 samples). The residual bound at ff is
