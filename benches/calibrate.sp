@@ -142,6 +142,12 @@ xcompare  inp inn strobe cal outp outn trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 t
 cloadp    outp     0  20f   $ adc_bridge and route estimate
 cloadn    outn     0  5f    $ route estimate
 
+
+* The output SR latch holds its last decision through every reset, so
+* it has no state of its own at the operating point, and a mismatch
+* draw at ss, 1.32 V, -40 C failed every operating-point method there.
+* It starts with outp low, as after power-down.
+.nodeset v(outp)=0 v(outn)={vdd}
 .control
 set num_threads=1
 save v(acc) v(outp) v(strobe) v(probe) v(cal_done) v(vdda) v(level)

@@ -118,11 +118,11 @@ cloadn    outn   0  20f
 .option abstol=1e-11
 
 
-* The comparator decides here with no XSPICE device in the deck, so
-* trtol is set to the 1 that ngspice takes where one is present. A
-* looser trtol let the step span a whole latch decision, and Newton
-* diverged (note "Calibrate stop at a comparator decision").
-.option trtol=1
+* The output SR latch holds its last decision through every reset, so
+* it has no state of its own at the operating point, and a mismatch
+* draw at ss, 1.32 V, -40 C failed every operating-point method there.
+* It starts with outp low, as after power-down.
+.nodeset v(outp)=0 v(outn)={vdd}
 .control
 set num_threads=1
 save v(topp) v(topn)

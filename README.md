@@ -113,7 +113,7 @@ The other targets are listed in the following table.
 | `make pex-fingers` | the resolve bench at ss on the extraction with its fingers unmerged (build/extracted/comparator_fingers.spice), in build/pex-fingers or PEX_FINGERS_OUT |
 | `make model CORNER=ss` | the model's block runs at that corner, then SNDR, ENOB, DNL and INL of the model, its gain terms and its wake trim with and without the vote |
 | `make datasheet` | doc/datasheet.md and its plots from the figures and records that `make test` leaves |
-| `make cal-mc CORNER=ff TEMP=125` | the 30-sample calibrate set, with the offset before and after trim |
+| `make cal-mc CORNER=ff TEMP=125` | the 30-sample calibrate set, with the offset before and after trim; SAMPLES, SEED (another draw than CI's), CAL_OUT and CAL_CORES set its size, draw, folder and cores |
 | `make convert-mc MC_SAMPLES=8` | the whole converter with mismatch at ss and ff, outside CI |
 | `make crossings` | every block bench at the six corner crossings (doc/crossings.rst), outside CI |
 | `make plots` | the datasheet's plots alone |

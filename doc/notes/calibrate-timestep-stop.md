@@ -86,19 +86,19 @@ at tt was recorded at 617 s against 390 s when the override came in. The
 trim codes of the 29 samples that ran before are unchanged, and their
 offset after trim moved by 0.02 mV on average and 0.08 mV at most.
 
-The decks without an XSPICE device run at ngspice's trtol of 7, and the
-resized comparator stopped one of them the same way: trim_sweep at ss,
--40 C, 1.08 V on the nominal extracted comparator at 14.72 us, inside a
-decision at a trip search's last strobes, where the input is within
-62 uV of the trip point, with 'trouble with node "vdda"'. The latch
-nodes stood above vdda (1.17 V) and resolved slowly near balance, as in
-the trace above. Every deck in which the comparator decides without an
-XSPICE device (resolve, trim_sweep, trim_mismatch, noise and the
-model's DAC and trim block runs) now sets trtol 1 itself. The decks
-without a comparator keep the default. trim_sweep at ss then runs
-through (267 s of CPU, two runs side by side), and resolve at ss takes
-21.9 s against 16.2 s at trtol 7 on a quiet machine, with a decision
-time of 3.670 ns against 3.662 ns.
+The decks without an XSPICE device ran at ngspice's trtol of 7, and
+the resized comparator stopped one of them the same way: trim_sweep at
+ss, -40 C, 1.08 V on the nominal extracted comparator at 14.72 us,
+inside a decision of a trip search's last strobes, where the input is
+within 62 uV of the trip point, with 'trouble with node "vdda"'. The
+latch nodes stood above vdda (1.17 V) and resolved slowly near balance,
+as in the trace above. The corner crossings then stopped dac_step at
+tt_hot at 1.625 us, at the switching edge of bit 7, in a deck with no
+comparator. Every deck now runs at trtol 1, set in the [spice] options
+of each configuration. trim_sweep at ss then runs through (267 s of
+CPU, two runs side by side) and dac_step at tt_hot too (Cp of 3.26 %),
+and resolve at ss takes 21.9 s against 16.2 s at trtol 7 on a quiet
+machine, with a decision time of 3.670 ns against 3.662 ns.
 
 **Runs.** Every run below used the worktree's extracted comparator and
 its own `--out` folder. The table gives them.
