@@ -122,8 +122,11 @@ cbootn topn 0 10f
 .control
 set num_threads=1
 save v(topp) v(topn) v(vdda_src) v(vref_src) i(vvdda) i(vvref)
-* The print step alone would bound every step at 0.1 ns.
-tran 0.1n 2.35u 0 0.5n
+* Steps of up to 0.25 ns. With 0.5 ns ngspice stopped on 'timestep too
+* small' 0.4 ns into a set edge at ss_cold_high and tt_hot, where the
+* break-before-make loops of the switches regenerate (note "Calibrate
+* stop at a comparator decision").
+tran 0.1n 2.35u 0 0.25n
 
 * charge drawn from vdda and vref, and the differential top plate, on
 * a 0.1 ns grid

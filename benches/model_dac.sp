@@ -126,9 +126,11 @@ cloadn    outn   0  20f
 .control
 set num_threads=1
 save v(topp) v(topn)
-* Steps of up to 1 ns: with 2 ns, ngspice stopped on 'timestep too
-* small' at the edge of bit 7 in one mismatch sample at ff.
-tran 1n 812.5n
+* Steps of up to 0.5 ns. With 1 ns, and trtol 1, ngspice stopped on
+* 'timestep too small' 0.4 ns into the set edge of bit 3 at tt, where
+* the break-before-make loops of the DAC switches regenerate (note
+* "Calibrate stop at a comparator decision").
+tran 1n 812.5n 0 0.5n
 
 * ------------------------------------------------------------------
 * Top plates before each strobe

@@ -100,6 +100,21 @@ CPU, two runs side by side) and dac_step at tt_hot too (Cp of 3.26 %),
 and resolve at ss takes 21.9 s against 16.2 s at trtol 7 on a quiet
 machine, with a decision time of 3.670 ns against 3.662 ns.
 
+The clean-clone CI run of commit dc4a212 then stopped the model's DAC
+block run inside convert at tt, 0.4 ns into the set edge of bit 3 at
+562.9 ns, again with 'trouble with node "vdda"', in a run where the
+comparator is not strobed. The break-before-make gates of each DAC
+switch (cm_on, cm_off, gp, gp_b and their mirror for vrefn) close a
+loop that regenerates as the vcm gate opens, and a step of up to 1 ns
+spanned it. The block run now limits its steps to 0.5 ns: the same deck
+then runs through in 51 s against 39 s, and with 0.25 ns in 62 s. At
+trtol 1 dac_step then stopped the same way at ss_cold_high, 0.4 ns into
+the set edge of bit 1 at 2.000 us, under its step limit of 0.5 ns. With
+0.25 ns it runs at tt, ss, ff and all six crossings (Cp from 2.97 % to
+3.62 % of Ctot, as before). These two stops are mended by step limits
+in the benches, not by a change of the switch, whose loop is the
+break-before-make guarantee.
+
 **Runs.** Every run below used the worktree's extracted comparator and
 its own `--out` folder. The table gives them.
 
