@@ -63,44 +63,44 @@ follows vdd and vref is 0.9 V.
 crossings/crossings.toml holds the six crossings as its corners, with
 the cells, [spice] settings and benches of signoff/cisar.toml. Its rows
 copy the limits of the specification's rows and of the project's design
-rows that those benches feed, and none is narrowed to a corner, so each
-is judged at every crossing. No row takes mismatch samples, so the
-calibrate bench is not run. CI does not run this configuration.
+rows that those benches feed, and none is narrowed to a corner but the
+trim reach, which is judged at the three cold crossings, where the trim
+step is smallest. No row takes the calibrate bench. CI does not run
+this configuration.
 
-The run was started on 2026-12-23 at 08:50 UTC and ended at 09:13 UTC
-with ``make crossings CROSSINGS_CORES=8``, from the project's root, on
-the drawn comparator (its extraction with merged fingers) and the
-series sampling switch (note "SNDR at ff lost to sampling-switch leakage
-in hold"), with 1 aF on every node (cshunt, note "Benches stopped with
-'timestep too small'"). Every other block is the schematic, with the
-estimated wire and plate loads of the circuit files. convert holds the
-model's prediction of its codes, so it prints model_error_lsb at every
+The run was started on 2026-12-23 at 22:42 UTC and ended at 23:10 UTC
+with ``make crossings CROSSINGS_CORES=8``, from the project's root, at
+commit 0724252, on the resized comparator as drawn (its extraction with
+merged fingers). Every other block is the schematic, with the estimated
+wire and plate loads of the circuit files. convert holds the model's
+prediction of its codes, so it prints model_error_lsb at every
 crossing.
 
-Every run ended but two: at tt_cold and ff_passive_wcs the DAC block
-run of convert's model stopped on 'timestep too small', 0.3 ns into the
-edge of a set input. That block run now works to a current tolerance of
-10 pA in place of 1 pA. Both convert runs were repeated with it at
-09:25 to 09:38 UTC (``signoff sim crossings/crossings.toml convert
---corner tt_cold,ff_passive_wcs``) and ran; their figures carry an
-asterisk in section 3. The DAC block runs of the other four crossings,
-of the model bench and convert at tt, ss and ff and of the bridge-size
-fault at tt, ss and ff, taken from the decks of these runs with the
-new tolerance, all ran, with held top-plate voltages within 1 uV of
-those before.
+Every run ended, and every row was met at every crossing. The verdict
+was SIGNOFF FAIL for one item alone: the pending row of the trim reach
+at the crossings, which nothing failed any more, so the row was taken
+out of signoff/pending. In that run trim_carry_mismatch, whose row
+named no crossing, ran its 30 samples at tt_cold alone. The row now
+names all six crossings, and ``signoff sim crossings/crossings.toml
+trim_mismatch -j 8`` ran it at each of them on the same commit with
+that change (23:13 to 23:23 UTC, 180 samples, all met); the figures
+marked † in section 3 come from that run, which also gave the same trim
+reach figures as the first.
 
-The verdict of the 08:50 run was SIGNOFF FAIL, for those two runs and
-for trim_reach_slow, which misses at three cold crossings (section 4).
-With the repeated runs every row is met at every crossing but
-trim_reach_slow. That row is marked out of reach in
-crossings/crossings.toml, with the notes of the ss row, and stands in
-signoff/pending.
+At ss_cold_high two samples of trim_mismatch (4 and 17) found their
+operating point only through ngspice's transient fallback, after gmin
+and source stepping failed, in both runs. Their figures lie inside the
+spread of the other 28 (offsets of -0.08 and +3.64 mV, carries of 1.04
+and 1.05 steps). The nodeset of the output SR latch (note "Operating
+point of the comparator benches") does not cure these two draws at
+1.32 V and -40 C; the cause was not traced further.
 
 3. Results
 ==========
 
 The figures of every row at every crossing are given in the following
-table. An asterisk marks a figure of a repeated convert run.
+table. A row with 30 samples gives its sigma (trim reach) or the range
+of the samples (carry).
 
 .. list-table::
    :header-rows: 1
@@ -116,164 +116,175 @@ table. An asterisk marks a figure of a repeated convert run.
      - ff_passive_wcs
    * - function_corners (% FS)
      - ≤ 3
-     - 0.78
-     - 0.98
-     - 0.88*
-     - 0.88
-     - 0.98
-     - 0.78*
+     - 1.17
+     - 1.37
+     - 1.37
+     - 1.27
+     - 1.47
+     - 1.17
    * - dc_linearity (LSB)
      - ≤ 3
      - 0.00
+     - 0.00
      - 0.40
-     - 0.30*
      - 0.30
      - 0.40
-     - 0.00*
+     - 0.00
    * - midscale_error (LSB)
      - ±2
      - 0.00
      - 0.00
-     - 0.00*
      - 0.00
      - 0.00
-     - 0.00*
+     - 0.00
+     - 0.00
    * - gain_error, reported only (%)
      - none
-     - 1.79
-     - 2.14
-     - 2.01*
-     - 2.01
-     - 2.14
-     - 1.79*
+     - 2.68
+     - 3.13
+     - 3.04
+     - 2.90
+     - 3.21
+     - 2.68
    * - wake_to_first_code (us)
      - ≤ 4
      - 2.84
      - 2.84
-     - 2.84*
      - 2.84
      - 2.84
-     - 2.84*
+     - 2.84
+     - 2.84
    * - analog_power (uW)
      - ≤ 30
-     - 7.59
-     - 7.04
-     - 6.34*
-     - 6.91
-     - 5.19
-     - 11.10*
+     - 12.88
+     - 12.12
+     - 10.90
+     - 12.61
+     - 7.69
+     - 19.44
    * - model_error_lsb, not a row here (LSB)
      - ≤ 1 at the corners
      - 0
      - 1
-     - 0*
+     - 1
      - 0
-     - 0
-     - 1*
+     - 1
+     - 1
    * - powerdown_current (uA)
      - ≤ 5
-     - 0.0023
-     - 1.43
-     - 0.0045
-     - 0.30
-     - 0.0008
-     - 1.69
-   * - resolve_1mv (ns), extracted
-     - ≤ 5
-     - 4.08
+     - 0.0043
+     - 1.67
+     - 0.0087
+     - 0.38
+     - 0.0015
+     - 2.00
+   * - resolve_1mv, resolve_margin (ns), extracted
+     - ≤ 5, ≤ 4
+     - 3.07
+     - 1.38
      - 2.01
-     - 2.78
-     - 2.39
-     - 4.86
-     - 1.77
+     - 1.64
+     - 3.67
+     - 1.19
    * - comparator_noise, stretch (mV rms)
      - ≤ 0.4
-     - 0.11
-     - 0.23
-     - 0.12
-     - 0.22
-     - 0.11
-     - 0.24
+     - 0.08
+     - 0.16
+     - 0.09
+     - 0.15
+     - 0.08
+     - 0.17
    * - trim_step_fast (mV), extracted
      - ≤ 1.6
-     - 0.42
-     - 0.83
-     - 0.50
-     - 0.80
-     - 0.34
-     - 0.93
+     - 0.52
+     - 1.13
+     - 0.66
+     - 1.08
+     - 0.48
+     - 1.22
    * - trim_step_ratio
      - ≤ 1.5
-     - 1.01
-     - 1.02
-     - 1.02
-     - 1.03
-     - 1.02
-     - 1.02
-   * - trim_reach_slow (sigma)
-     - ≥ 4.5
-     - 3.70, missed
-     - 7.36
-     - 4.41, missed
-     - 7.11
-     - 2.98, missed
-     - 8.29
+     - 1.07
+     - 1.09
+     - 1.06
+     - 1.09
+     - 1.06
+     - 1.07
+   * - trim_reach_slow (sigma of offset over reach), 30 samples
+     - ≤ 0.2222
+     - 0.175
+     -
+     - 0.138
+     -
+     - 0.190
+     -
+   * - trim_carry_mismatch (steps), 30 samples†
+     - 0.5 to 1.5
+     - 0.69 to 1.23
+     - 0.73 to 1.22
+     - 0.69 to 1.20
+     - 0.71 to 1.19
+     - 0.68 to 1.26
+     - 0.68 to 1.16
    * - calibration_shift (steps)
      - 0.7 to 0.8
+     - 0.76
+     - 0.76
+     - 0.76
+     - 0.76
      - 0.73
-     - 0.74
-     - 0.74
-     - 0.75
-     - 0.77
-     - 0.75
+     - 0.76
    * - dac_top_plate_parasitic (% of Ctot)
      - ≤ 4
-     - 2.56
-     - 3.12
-     - 2.81
-     - 2.81
-     - 3.12
-     - 2.56
+     - 2.97
+     - 3.62
+     - 3.26
+     - 3.26
+     - 3.62
+     - 2.97
    * - bootstrap_gate_drain (V)
      - ≤ 1.65
      - 1.59
      - 1.28
      - 1.45
      - 1.42
-     - 1.32
+     - 1.33
      - 1.54
    * - bootstrap_gate_source (V)
      - ≤ 1.65
-     - 1.59
+     - 1.60
      - 1.28
      - 1.45
-     - 1.42
+     - 1.43
      - 1.33
      - 1.55
 
-The converter reached trim code 33 or 34 and settled all 68 comparator
+The converter reached trim code 33 and settled all 68 comparator
 decisions to a rail at every crossing. The model's codes were within
-1 LSB of the transistors' at every crossing.
+1 LSB of the transistors' at every crossing. analog_power is largest at
+ff_passive_wcs, 19.44 uW against the limit of 30 uW.
 
-4. Trim reach cold
-==================
+4. Trim reach and carry
+=======================
 
-trim_reach_slow is 3.70 sigma at ss_cold_high, 4.41 at tt_cold and
-2.98 at ss_passive_bcs against a minimum of 4.5 (trim_sweep). The cause
-is the one found at the ss sign-off corner, where the row stands out of
-reach with the same 2.98 after three recorded attempts (notes "Trim
-reach at ss, -40 C short of the plan's 4.5 sigma" and the two attempts
-after it). The MOS-gate trim step scales with the preamp's I/gm, which
-is smallest with slow transistors, cold and at low supply. The offset
-after trim of the 30 samples at ss holds its limit in the sign-off run,
-so the shortfall is one of margin against the plan's 4.5 sigma.
+The trim reach is judged as in the sign-off: each sample's offset
+before trim over its own reach on the side that the trim must move,
+with a sigma of at most 1/4.5 over 30 samples. The three cold crossings
+give 0.175 (ss_cold_high), 0.138 (tt_cold) and 0.190 (ss_passive_bcs),
+a reach of 5.7, 7.2 and 5.3 sigma of the whole comparator's offset. The
+whole offset spreads with a sigma of 2.87 to 2.95 mV at every crossing,
+and the mean reach runs from 15.2 mV at ss_passive_bcs to 38.4 mV at
+ff_passive_wcs (trim_mismatch rerun). Before the comparator was resized
+the same row, then counted against the input pair's sigma alone, read
+3.70, 4.41 and 2.98 sigma there and stood out of reach (note
+"Comparator offset budget"). Every 31 to 32 carry of the 180 samples
+lies between 0.68 and 1.26 nominal steps.
 
 5. Run time
 ===========
 
 The ngspice analysis time of the convert bench's transient is given in
-the following table, in seconds of CPU, with eight runs side by side
-(tt_cold and ff_passive_wcs: two side by side).
+the following table, in seconds of CPU, with eight runs side by side.
 
 .. list-table::
    :header-rows: 1
@@ -285,9 +296,9 @@ the following table, in seconds of CPU, with eight runs side by side
      - tt_hot
      - ss_passive_bcs
      - ff_passive_wcs
-   * - 951
-     - 699
-     - 658
-     - 714
-     - 917
-     - 608
+   * - 960
+     - 688
+     - 806
+     - 724
+     - 946
+     - 696

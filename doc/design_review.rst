@@ -341,8 +341,9 @@ comparator as resized, on 2026-12-23, unless another run is named.
      - New bench trim_mismatch and row trim_carry_mismatch (30
        samples at ss and ff, 0.5 to 1.5 steps). Before the change the
        carry spread from -2.0 to +3.5 steps at ss and -1.9 to +3.3 at
-       ff (sigma 1.25 and 1.21 steps), after it from 0.68 to 1.27
-       steps. Sample 27 of the third reach attempt was rebuilt and
+       ff (sigma 1.25 and 1.21 steps), after it from 0.68 to 1.26
+       steps at ss and 0.68 to 1.16 at ff (sigma 0.14 and 0.13 steps,
+       clean-clone CI run of commit 0724252). Sample 27 of the third reach attempt was rebuilt and
        traced: the drawn lengths of its bank bits predict 99.7 % of
        its excess carry (note "Trim carry error of sample 27 in the
        third sizing attempt").
@@ -354,7 +355,8 @@ comparator as resized, on 2026-12-23, unless another run is named.
        and long-channel units, which bring R·s from 9.7 to 7.3 mV.
      - trim_reach_slow now takes each sample's offset before trim over
        its own reach, with statistic sigma over 30 samples at ss, at
-       most 1/4.5: 0.190, a reach of 5.3 sigma. Its out-of-reach
+       most 1/4.5: 0.190, a reach of 5.3 sigma (CI run of commit
+       0724252). Its out-of-reach
        marking is gone, here and in crossings/crossings.toml.
    * - 3
      - resolve_1mv passed with 2.9 % of margin on the merged netlist,
@@ -364,8 +366,9 @@ comparator as resized, on 2026-12-23, unless another run is named.
        merged device. Both netlists then agreed at 5.51 ns, and the
        resized comparator, with a wider pair, tail, gain stage and
        output latch, decides in 3.66 ns.
-     - resolve at ss: 3.662 ns merged, 3.659 ns unmerged (``make
-       pex-fingers``). New project row resolve_margin at 4.0 ns.
+     - resolve at ss: 3.669 ns merged (clean-clone CI run of commit
+       0724252), 3.666 ns unmerged (``make pex-fingers`` on the same
+       commit). New project row resolve_margin at 4.0 ns.
    * - 4
      - A mismatch draw stopped calibrate at ff with 'timestep too
        small', and a nominal converter run stopped the same way.
@@ -382,7 +385,17 @@ comparator as resized, on 2026-12-23, unless another run is named.
      - The step at ff is 1.22 mV and every carry stays within 1.5
        steps, so the residual stays within 0.92 mV.
      - New project row offset_after_cal_margin at 1.2 mV, 30 samples
-       at tt, ss and ff: at most 0.62, 0.37 and 0.93 mV.
+       at tt, ss and ff: at most 0.62, 0.37 and 0.93 mV (CI run of
+       commit 0724252).
+
+The clean-clone CI run of commit 0724252 (2026-12-23, 8 cores, empty
+HOME) ended with SIGNOFF PASS for both configurations in 28 minutes 10
+seconds. calibrate took 2618 s of CPU in its 90 runs, 29.1 s a sample
+on average with eight runs side by side (32.0 s at tt, whose samples
+run beside the converter's long runs, 29.9 s at ss and 25.4 s at ff);
+one tt sample alone took 25.7 s on the same machine. The whole
+converter's seven transients took 702 to 998 s each and hold most of
+the run's time.
 
 6. Calibrate sets outside CI
 ============================

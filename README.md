@@ -47,52 +47,60 @@ and flow rows from the RTL and the routed controller, and every other
 figure from the schematic (transistors, with estimated wire and plate
 loads) holding the extracted comparator. Each was printed by the
 clean-clone CI run of `signoff run signoff/cisar.toml` on 2026-12-23
-(commit 95d6b7f) from the bench named in the last column, and
-resolve_1mv also by `signoff run signoff/comparator.toml`. The
-datasheet (doc/datasheet.md) holds every row.
+(commit 0724252, verdict SIGNOFF PASS) from the bench named in the last
+column, and resolve_1mv also by `signoff run signoff/comparator.toml`
+(SIGNOFF PASS). The datasheet (doc/datasheet.md) holds every row.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| function_typical, function_corners (worst code error) | ≤ 3 % FS | 0.88 % FS | 0.78 % FS | 0.98 % FS | convert |
-| dc_linearity (distance from the best-fit line) | ≤ 3 LSB | 0.40 LSB | 0.00 LSB | 0.00 LSB | convert |
+| function_typical, function_corners (worst code error) | ≤ 3 % FS | 1.37 % FS | 1.17 % FS | 1.47 % FS | convert |
+| dc_linearity (distance from the best-fit line) | ≤ 3 LSB | 0.40 LSB | 0.00 LSB | 0.30 LSB | convert |
 | midscale_error | ±2 LSB | 0.00 LSB | 0.00 LSB | 0.00 LSB | convert |
-| midscale_error_mismatch, dc_linearity_mismatch, 2 samples | ±2 LSB, ≤ 3 LSB | | 0.00, 0.00 LSB | 0.00, 0.00 LSB | convert |
-| model_agreement (model's codes against the transistors') | ≤ 1 LSB | 0 LSB | 1 LSB | 1 LSB | convert |
-| sndr_nyquist, model (stretch 58 dB) | ≥ 56 dB | 59.7 dB | 60.3 dB | 57.6 dB | model |
-| enob, dnl, inl, model, reported only | none | 9.63, 0.44, 0.56 LSB | 9.73, 0.41, 0.42 LSB | 9.27, 0.42, 0.88 LSB | model |
-| gain_error, reported only | none | 1.92 % | 1.79 % | 2.23 % | convert |
+| midscale_error_mismatch, dc_linearity_mismatch, 2 samples | ±2 LSB, ≤ 3 LSB | | 0.00, 0.00 LSB | 0.00, 0.40 LSB | convert |
+| model_agreement (model's codes against the transistors') | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | convert |
+| sndr_nyquist, model (stretch 58 dB) | ≥ 56 dB | 59.9 dB | 60.5 dB | 57.8 dB | model |
+| enob, dnl, inl, model, reported only | none | 9.66, 0.41, 0.56 LSB | 9.76, 0.37, 0.42 LSB | 9.31, 0.42, 0.89 LSB | model |
+| gain_error, reported only | none | 3.04 % | 2.68 % | 3.35 % | convert |
 | wake_to_first_code | ≤ 4 us | 2.84 us | 2.84 us | 2.84 us | convert |
-| analog_power, at tt | ≤ 30 uW | 6.42 uW | | | convert |
-| powerdown_current, at ff | ≤ 5 uA | | | 1.69 uA | powerdown |
-| resolve_1mv, at ss, extracted | ≤ 5 ns | | 4.857 ns | | resolve |
-| offset_after_cal, worst of 30 samples, extracted | ≤ 1.5 mV | 0.42 mV | 0.30 mV | 1.04 mV | calibrate |
-| offset_before_trim, worst of 30 samples, reported only | none | 8.17 mV | | | calibrate |
-| trim_code_in_range, 30 samples | 1 to 62 | 19 to 42 | 9 to 49 | 24 to 40 | calibrate |
-| comparator_noise, a .noise estimate (stretch) | ≤ 0.4 mV rms | 0.16 mV | 0.11 mV | 0.24 mV | noise |
-| trim_step_fast, nominal trim step, extracted | ≤ 1.6 mV at ff | | | 0.93 mV | trim_sweep |
-| trim_step_ratio, largest adjacent step over nominal | ≤ 1.5 | 1.02 | 1.02 | 1.02 | trim_sweep |
-| trim_reach_slow, reach over the pair's offset sigma | ≥ 4.5 at ss | | 2.98, out of reach | | trim_sweep |
-| calibration_shift | 0.7 to 0.8 steps | 0.73 | 0.77 | 0.75 | trim_sweep |
-| dac_top_plate_parasitic | ≤ 4 % of Ctot | 2.81 % | 2.56 % | 3.11 % | dac_step |
+| analog_power, at tt | ≤ 30 uW | 11.40 uW | | | convert |
+| powerdown_current, at ff | ≤ 5 uA | | | 2.00 uA | powerdown |
+| resolve_1mv, at ss, extracted | ≤ 5 ns | | 3.669 ns | | resolve |
+| resolve_margin, at ss, extracted | ≤ 4 ns | | 3.669 ns | | resolve |
+| offset_after_cal, offset_after_cal_corners, worst of 30 samples, extracted | ≤ 1.5 mV | 0.62 mV | 0.37 mV | 0.93 mV | calibrate |
+| offset_after_cal_margin, the same 30 samples | ≤ 1.2 mV | 0.62 mV | 0.37 mV | 0.93 mV | calibrate |
+| offset_before_trim, worst of 30 samples, reported only | none | 7.58 mV | | | calibrate |
+| trim_code_in_range, 30 samples | 1 to 62 | 23 to 40 | 18 to 43 | 26 to 38 | calibrate |
+| comparator_noise, a .noise estimate (stretch) | ≤ 0.4 mV rms | 0.11 mV | 0.08 mV | 0.17 mV | noise |
+| trim_step_fast, nominal trim step, extracted | ≤ 1.6 mV at ff | | | 1.22 mV | trim_sweep |
+| trim_step_ratio, largest adjacent step over nominal | ≤ 1.5 | 1.06 | 1.06 | 1.07 | trim_sweep |
+| trim_reach_slow, sigma of offset before trim over reach, 30 samples | ≤ 0.2222 (4.5 sigma) at ss | | 0.190 (5.27 sigma) | | trim_mismatch |
+| trim_carry_mismatch, 31 to 32 carry, 30 samples | 0.5 to 1.5 steps | | 0.68 to 1.26 | 0.68 to 1.16 | trim_mismatch |
+| calibration_shift | 0.7 to 0.8 steps | 0.76 | 0.73 | 0.76 | trim_sweep |
+| dac_top_plate_parasitic | ≤ 4 % of Ctot | 3.26 % | 2.97 % | 3.62 % | dac_step |
 | bootstrap_gate_drain | ≤ 1.65 V | 1.43 V | 1.33 V | 1.54 V | bootstrap |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | | logic |
 | flow_violations | 0 | 0 | | | flow |
 | setup and hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | slow 10.46 and 0.47 ns, fast 11.58 and 0.20 ns | | | flow |
 
-The nominal converter trims its drawn comparator to code 34 at every
-corner and gives 56, 284, 512, 741 and 969 at typical for the centres
-of codes 64, 288, 512, 736 and 960. The model gives the same five codes
-at typical, and differs by one code at ss (code 64) and at ff (codes
-736 and 960). The mismatch samples of convert reached trim codes 33 and
-10 at ss and 34 and 25 at ff, and gave the nominal codes. The model's
-wake trim over 1000 seeded wakes leaves a residual offset of at most
-0.47, 0.30 and 0.61 mV at tt, ss and ff with the majority vote, and
-0.47, 0.37 and 0.61 mV without it. The trim reach at ss stands out of
-reach after three recorded attempts (signoff/pending), and misses the
-same way at the three cold corner crossings, where every other row is
-met (doc/crossings.rst). The comparator
-is drawn in 3766 um² and the routed controller holds 396 cells in
-6773 um².
+The nominal converter trims its drawn comparator to code 33 at every
+corner and gives 51, 281, 512, 743 and 974 at typical for the centres
+of codes 64, 288, 512, 736 and 960. The model gives the same codes but
+two at typical (282 and 973), and differs by one code at ss (code 64)
+and at ff (code 960). The mismatch samples of convert reached trim
+codes 39 and 44 at ss and 37 and 39 at ff, and gave the nominal codes
+but one code at 64 at ff. The model's wake trim over 1000 seeded wakes
+leaves a residual offset of at most 0.33, 0.27 and 0.45 mV at tt, ss and
+ff with the majority vote, and 0.49, 0.27 and 0.77 mV without it. The
+trim reaches 15.2 mV on average at ss (mean of the 30 samples), against
+a whole-comparator offset sigma of 2.88 mV there, so each sample's
+offset over its own reach spreads with a sigma of 0.190. The comparator
+is drawn in 3588 um² and the routed controller holds 396 cells in
+6773 um². Against the release before the comparator was resized
+(note "Comparator offset budget"), the resized comparator raises the
+analog power at typical from 6.42 to 11.40 uW, its input capacitance
+from about 15 to 21 fF (top-plate parasitic from 2.81 to 3.26 % at
+typical) and the gain error with it. Every row is met at the six
+corner crossings (doc/crossings.rst).
 
 ## 3. Use
 
@@ -103,8 +111,10 @@ make convert            # the whole converter at tt, 1.2 V, 27 C: five codes, th
 make test               # what CI runs: pytest, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make convert` takes about 13 minutes of CPU, with the model's block
-runs. `make convert CORNER=ss VDD=1.08 TEMP=-40` runs another corner.
+`make convert` takes about 15 minutes of CPU: in the CI run of commit
+0724252 its transient at tt took 832 s and the model's block runs 100 s
+more, with eight runs side by side. `make convert CORNER=ss VDD=1.08
+TEMP=-40` runs another corner.
 The other targets are listed in the following table.
 
 | Target | What it runs |
@@ -129,8 +139,10 @@ alone.
 
 `.ci/run` installs what is missing, builds, and runs `make test`'s steps,
 then prints the CPU seconds of each bench and its wall time. On a clean
-clone it took 26 minutes 57 seconds on 8 cores (2026-12-23, commit
-95d6b7f).
+clone with an empty HOME it took 28 minutes 10 seconds on 8 cores
+(2026-12-23, commit 0724252), 13,531 seconds of ngspice analysis in
+all; convert took 6297 s in 16 runs, calibrate 2618 s in 90 (29.1 s a
+sample), trim_mismatch 1610 s in 60, model 1136 s, trim_sweep 974 s.
 
 The project needs ngspice 45 with the kit's OSDI models, Verilator
 (through `ngspice vlnggen`, and for the controller's testbench), Icarus

@@ -2,7 +2,7 @@
 
 # cisar datasheet
 
-Figures of the sign-off run of 2026-12-23 at commit 95d6b7f (`signoff run signoff/cisar.toml`, verdict OPEN, and `signoff run signoff/comparator.toml`, verdict PASS).
+Figures of the sign-off run of 2026-12-23 at commit 0724252 (`signoff run signoff/cisar.toml`, verdict PASS, and `signoff run signoff/comparator.toml`, verdict PASS).
 
 ## 1. Description
 
@@ -55,17 +55,17 @@ The table gives each row of the specification at the typical corner (1.2 V, 27 C
 
 | Parameter | Limit | Unit | tt | ss | ff | Origin | Run |
 |---|---|---|---|---|---|---|---|
-| comparator input offset after the power-up trim, magnitude, extracted comparator with mismatch (offset_after_cal) | ≤ 1.5 | mV | 0.424 (30 samples) |  |  | schematic, extracted comparator | calibrate |
-| strobe to valid decision for a 1 mV differential input, extracted comparator (resolve_1mv) | ≤ 5 | ns |  | 4.86 |  | extracted | resolve |
+| comparator input offset after the power-up trim, magnitude, extracted comparator with mismatch (offset_after_cal) | ≤ 1.5 | mV | 0.623 (30 samples) |  |  | schematic, extracted comparator | calibrate |
+| strobe to valid decision for a 1 mV differential input, extracted comparator (resolve_1mv) | ≤ 5 | ns |  | 3.67 |  | extracted | resolve |
 | power-down release to first valid code, calibration included, transistors (wake_to_first_code) | ≤ 4 | us | 2.84 | 2.84 | 2.84 | schematic, extracted comparator | convert |
-| largest distance of the five DC codes from their best-fit line, after calibration, transistors (dc_linearity) | ≤ 3 | LSB | 0.4 | 0.00 | 0.00 | schematic, extracted comparator | convert |
+| largest distance of the five DC codes from their best-fit line, after calibration, transistors (dc_linearity) | ≤ 3 | LSB | 0.4 | 0.00 | 0.303 | schematic, extracted comparator | convert |
 | mid-scale code minus its ideal code, after calibration, transistors (midscale_error) | -2 to 2 | LSB | 0.00 | 0.00 | 0.00 | schematic, extracted comparator | convert |
-| SNDR with an input near Nyquist, behavioural model fitted to this corner's block runs (sndr_nyquist) | ≥ 56 | dB | 59.7 | 60.3 | 57.6 | model | model |
-| analog supply power converting at 1 MS/s, transistors (analog_power) | ≤ 30 | uW | 6.42 |  |  | schematic, extracted comparator | convert |
-| analog supply current in power-down with the clock stopped, from a transient, transistors (powerdown_current) | ≤ 5 | uA |  |  | 1.69 | schematic, extracted comparator | powerdown |
-| largest difference between the model's and the transistors' five DC codes (model_agreement) | ≤ 1 | LSB | 0 | 1 | 1 | schematic, extracted comparator | convert |
-| largest code error from ideal, transistors (function_typical) | ≤ 3 | % FS | 0.879 |  |  | schematic, extracted comparator | convert |
-| largest code error from ideal, transistors (function_corners) | ≤ 3 | % FS | 0.879 | 0.781 | 0.977 | schematic, extracted comparator | convert |
+| SNDR with an input near Nyquist, behavioural model fitted to this corner's block runs (sndr_nyquist) | ≥ 56 | dB | 59.9 | 60.5 | 57.8 | model | model |
+| analog supply power converting at 1 MS/s, transistors (analog_power) | ≤ 30 | uW | 11.4 |  |  | schematic, extracted comparator | convert |
+| analog supply current in power-down with the clock stopped, from a transient, transistors (powerdown_current) | ≤ 5 | uA |  |  | 2 | schematic, extracted comparator | powerdown |
+| largest difference between the model's and the transistors' five DC codes (model_agreement) | ≤ 1 | LSB | 1 | 1 | 1 | schematic, extracted comparator | convert |
+| largest code error from ideal, transistors (function_typical) | ≤ 3 | % FS | 1.37 |  |  | schematic, extracted comparator | convert |
+| largest code error from ideal, transistors (function_corners) | ≤ 3 | % FS | 1.37 | 1.17 | 1.47 | schematic, extracted comparator | convert |
 | self-checking controller bench against its reference model, every test (logic_bench) | ≤ 0 |  | 0 |  |  | RTL | logic |
 | outputs left unknown after reset in Icarus (logic_reset) | ≤ 0 |  | 0 |  |  | RTL | logic |
 | routing violations after the kit's stock OpenROAD flow (flow_violations) | ≤ 0 |  | 0 |  |  | routed layout | flow |
@@ -73,29 +73,32 @@ The table gives each row of the specification at the typical corner (1.2 V, 27 C
 | hold_slack_slow | ≥ 0 | ns | 0.467 |  |  | routed layout | flow |
 | setup_slack_fast | ≥ 0 | ns | 11.6 |  |  | routed layout | flow |
 | hold_slack_fast | ≥ 0 | ns | 0.196 |  |  | routed layout | flow |
-| estimate from .noise at the preamp's integration point, not a periodic noise analysis (comparator_noise) | ≤ 0.4 (stretch) | mV rms | 0.16 | 0.108 | 0.238 | extracted, .noise estimate | noise |
-| SNDR with an input near Nyquist, behavioural model (sndr_stretch) | ≥ 58 (stretch) | dB | 59.7 | 60.3 | 57.6 | model | model |
-| comparator offset at the mid trim code, magnitude (offset_before_trim) | reported | mV | 8.17 (30 samples) |  |  | schematic, extracted comparator | calibrate |
-| slope of the best-fit line against ideal, transistors (gain_error) | reported | % | 1.92 | 1.79 | 2.23 | schematic, extracted comparator | convert |
-| largest DNL, behavioural model (dnl) | reported | LSB | 0.438 | 0.41 | 0.417 | model | model |
+| estimate from .noise at the preamp's integration point, not a periodic noise analysis (comparator_noise) | ≤ 0.4 (stretch) | mV rms | 0.111 | 0.078 | 0.166 | extracted, .noise estimate | noise |
+| SNDR with an input near Nyquist, behavioural model (sndr_stretch) | ≥ 58 (stretch) | dB | 59.9 | 60.5 | 57.8 | model | model |
+| comparator offset at the mid trim code, magnitude (offset_before_trim) | reported | mV | 7.58 (30 samples) |  |  | schematic, extracted comparator | calibrate |
+| slope of the best-fit line against ideal, transistors (gain_error) | reported | % | 3.04 | 2.68 | 3.35 | schematic, extracted comparator | convert |
+| largest DNL, behavioural model (dnl) | reported | LSB | 0.41 | 0.372 | 0.424 | model | model |
 | mid-scale code minus its ideal code after the wake trim, whole converter with mismatch, transistors (midscale_error_mismatch) | -2 to 2 | LSB |  | 0.00 (2 samples) | 0.00 (2 samples) | schematic, extracted comparator | convert |
-| largest distance of the five DC codes from their best-fit line, whole converter with mismatch, transistors (dc_linearity_mismatch) | ≤ 3 | LSB |  | 0.00 (2 samples) | 0.00 (2 samples) | schematic, extracted comparator | convert |
-| top-plate parasitic of a DAC half, so that a -0.5 dBFS sine never clips (dac_top_plate_parasitic) | ≤ 4 | % of Ctot | 2.81 | 2.56 | 3.11 | schematic | dac_step |
-| nominal trim step, extracted comparator (trim_step_fast) | ≤ 1.6 | mV |  |  | 0.933 | extracted | trim_sweep |
-| largest adjacent trim step over the nominal step (trim_step_ratio) | ≤ 1.5 |  | 1.02 | 1.02 | 1.02 | extracted | trim_sweep |
-| smaller of the two trim reaches over the input pair's offset sigma (trim_reach_slow) | ≥ 4.5 |  |  | 2.98 |  | extracted | trim_sweep |
-| trip-point shift of the 0.75-unit calibration capacitor, in nominal steps (calibration_shift) | 0.7 to 0.8 | steps | 0.729 | 0.766 | 0.747 | extracted | trim_sweep |
+| largest distance of the five DC codes from their best-fit line, whole converter with mismatch, transistors (dc_linearity_mismatch) | ≤ 3 | LSB |  | 0.00 (2 samples) | 0.4 (2 samples) | schematic, extracted comparator | convert |
+| top-plate parasitic of a DAC half, so that a -0.5 dBFS sine never clips (dac_top_plate_parasitic) | ≤ 4 | % of Ctot | 3.26 | 2.97 | 3.62 | schematic | dac_step |
+| nominal trim step, extracted comparator (trim_step_fast) | ≤ 1.6 | mV |  |  | 1.22 | extracted | trim_sweep |
+| largest adjacent trim step over the nominal step, nominal comparator (trim_step_ratio) | ≤ 1.5 |  | 1.06 | 1.06 | 1.07 | extracted | trim_sweep |
+| sigma of the offset before trim over the trim reach, at most 1/4.5, extracted comparator with mismatch (trim_reach_slow) | ≤ 0.2222 |  |  | 0.19 |  | extracted | trim_mismatch |
+| 31 to 32 carry step over the sample's nominal step, extracted comparator with mismatch (trim_carry_mismatch) | 0.5 to 1.5 | steps |  | 0.676 (30 samples) | 0.677 (30 samples) | extracted | trim_mismatch |
+| trip-point shift of the 0.75-unit calibration capacitor, in nominal steps (calibration_shift) | 0.7 to 0.8 | steps | 0.76 | 0.731 | 0.765 | extracted | trim_sweep |
 | largest gate-drain voltage of any bootstrap switch device, inputs up to 0.95 V (bootstrap_gate_drain) | ≤ 1.65 | V | 1.43 | 1.33 | 1.54 | schematic | bootstrap |
-| largest gate-source voltage of any bootstrap switch device, inputs up to 0.95 V (bootstrap_gate_source) | ≤ 1.65 | V | 1.44 | 1.33 | 1.54 | schematic | bootstrap |
-| comparator offset after the wake trim, magnitude, extracted comparator with mismatch (offset_after_cal_corners) | ≤ 1.5 | mV |  | 0.303 (30 samples) | 1.04 (30 samples) | schematic, extracted comparator | calibrate |
-| trim code that the wake search reached (trim_code_in_range) | 1 to 62 |  | 19 (30 samples) | 9 (30 samples) | 40 (30 samples) | schematic, extracted comparator | calibrate |
-| effective bits near Nyquist, behavioural model (enob) | reported | bits | 9.63 | 9.73 | 9.27 | model | model |
-| largest INL, behavioural model (inl) | reported | LSB | 0.562 | 0.418 | 0.877 | model | model |
-| power drawn from vref converting at 1 MS/s, transistors (reference_power) | reported | uW | 0.609 |  |  | schematic, extracted comparator | convert |
+| largest gate-source voltage of any bootstrap switch device, inputs up to 0.95 V (bootstrap_gate_source) | ≤ 1.65 | V | 1.44 | 1.34 | 1.54 | schematic | bootstrap |
+| comparator offset after the wake trim, magnitude, extracted comparator with mismatch (offset_after_cal_corners) | ≤ 1.5 | mV |  | 0.374 (30 samples) | 0.933 (30 samples) | schematic, extracted comparator | calibrate |
+| comparator offset after the wake trim with 20 % margin, magnitude, extracted comparator with mismatch (offset_after_cal_margin) | ≤ 1.2 | mV | 0.623 (30 samples) | 0.374 (30 samples) | 0.933 (30 samples) | schematic, extracted comparator | calibrate |
+| strobe to valid decision for a 1 mV differential input with 20 % margin, extracted comparator (resolve_margin) | ≤ 4 | ns |  | 3.67 |  | extracted | resolve |
+| trim code that the wake search reached (trim_code_in_range) | 1 to 62 |  | 40 (30 samples) | 18 (30 samples) | 38 (30 samples) | schematic, extracted comparator | calibrate |
+| effective bits near Nyquist, behavioural model (enob) | reported | bits | 9.66 | 9.76 | 9.31 | model | model |
+| largest INL, behavioural model (inl) | reported | LSB | 0.562 | 0.417 | 0.89 | model | model |
+| power drawn from vref converting at 1 MS/s, transistors (reference_power) | reported | uW | 0.604 |  |  | schematic, extracted comparator | convert |
 | standard cells of the routed controller (controller_cells) | reported |  | 396 |  |  | routed layout | flow |
 | standard-cell area of the routed controller (controller_area) | reported | um2 | 6773.2 |  |  | routed layout | flow |
 
-The comparator alone, extracted, resolves a 1 mV input in 4.86 ns at the slow corner (`signoff run signoff/comparator.toml`).
+The comparator alone, extracted, resolves a 1 mV input in 3.67 ns at the slow corner (`signoff run signoff/comparator.toml`).
 
 ## 5. Timing
 
@@ -112,7 +115,7 @@ The first code follows the release of pd after 2.84 us at typical, 2.84 us at ss
 
 ## 6. Power
 
-Converting at 1 MS/s, the analog supply draws 6.42 uW at typical (convert). In power-down with the clock stopped it draws 1.69 uA at the fast corner and 125 C (powerdown).
+Converting at 1 MS/s, the analog supply draws 11.4 uW at typical (convert). In power-down with the clock stopped it draws 2 uA at the fast corner and 125 C (powerdown).
 
 ## 7. Area
 
@@ -120,7 +123,7 @@ The areas below are reported, not bound.
 
 | Block | Area | Run |
 |---|---|---|
-| comparator with trim banks, drawn | 3766.0 um² | signoff/comparator.toml |
+| comparator with trim banks, drawn | 3588.1 um² | signoff/comparator.toml |
 | controller, routed (396 cells) | 6773.2 um² | flow |
 
 ## 8. Unmet rows
@@ -129,8 +132,7 @@ Each item below stands open in signoff/pending, with its reason.
 
 | Item | Reason |
 |---|---|
-| cisar:spec:trim_reach_slow | 2.98 sigma at ss, -40 C on the extracted comparator (trim_sweep) against 4.5; three attempts are recorded in doc/notes, and the one sizing that met the reach (4.62) missed the binding offset row at ff with 2.42 mV after trim, so the sizes that keep it (1.05 mV) stay |
-| crossings:spec:trim_reach_slow | 2.98 sigma at ss_passive_bcs, 3.70 at ss_cold_high and 4.41 at tt_cold against 4.5 (make crossings, doc/crossings.rst); out of reach for the cause and after the three attempts recorded for the ss row (doc/notes) |
+| layout:evaluate_coupling | the clock gating devices and evaluate's Metal4 trunk sit on the a side of layout/comparator.py, so in the extraction evaluate couples 1.06 fF to latch_a against 0.40 fF to latch_b and 0.57 fF to preamp_a against 0.46 fF to preamp_b, and evaluate_b 0.87 fF to decide_a against 0.01 fF to decide_b; the nominal trip point at code 32 sits 0.23, 0.47 and 0.77 mV off zero at ss, tt and ff, which the trim takes out, and the layout is not yet balanced |
 
 ## 9. Plots
 

@@ -22,3 +22,12 @@ v(outp)=0 v(outn)={vdd}`. Sample 27 of ss_cold_high then converges at
 its operating point and runs through (offset before trim -1.30 mV,
 carry 0.75 steps). The whole-converter benches start parked, where pd
 sets the latch, and need no nodeset.
+
+**Left.** In the `make crossings` run of commit 0724252 and the
+trim_mismatch rerun at every crossing after it, two samples at
+ss_cold_high (4 and 17) still failed gmin and source stepping with the
+nodeset in place, and found their operating point through the
+transient fallback. Both ran to the end, with figures inside the spread
+of the other 28 (doc/crossings.rst, section 2). No sample of the CI run
+at ss, tt or ff needed the fallback. The nodes that hold these two
+draws back were not traced.
