@@ -343,10 +343,10 @@ comparator as resized, on 2026-12-23, unless another run is named.
        carry spread from -2.0 to +3.5 steps at ss and -1.9 to +3.3 at
        ff (sigma 1.25 and 1.21 steps), after it from 0.68 to 1.26
        steps at ss and 0.68 to 1.16 at ff (sigma 0.14 and 0.13 steps,
-       clean-clone CI run of commit 0724252). Sample 27 of the third reach attempt was rebuilt and
-       traced: the drawn lengths of its bank bits predict 99.7 % of
-       its excess carry (note "Trim carry error of sample 27 in the
-       third sizing attempt").
+       clean-clone CI run of commit 0724252). Sample 27 of the third
+       reach attempt was rebuilt and traced: the drawn lengths of its
+       bank bits predict 99.7 % of its excess carry (note "Trim carry
+       error of sample 27 in the third sizing attempt").
    * - 2
      - The trim reach was divided by the input pair's sigma alone, and
        reached about 3.4 sigma of the whole comparator's offset at ss.
@@ -356,8 +356,8 @@ comparator as resized, on 2026-12-23, unless another run is named.
      - trim_reach_slow now takes each sample's offset before trim over
        its own reach, with statistic sigma over 30 samples at ss, at
        most 1/4.5: 0.190, a reach of 5.3 sigma (CI run of commit
-       0724252). Its out-of-reach
-       marking is gone, here and in crossings/crossings.toml.
+       0724252). Its out-of-reach marking is gone, here and in
+       crossings/crossings.toml.
    * - 3
      - resolve_1mv passed with 2.9 % of margin on the merged netlist,
        and Magic's unmerged netlist gave 5.50 ns.
