@@ -4,7 +4,6 @@ dac_step  charge redistribution of both DAC halves
 * dac_step.sp  DAC bit steps, settling, power and park current
 * ------------------------------------------------------------------
 
-.include $ROOT/circuits/cdac_half.sp
 
 * Three conversions of 1 us each start at tstart. pd is high for the
 * first 200 ns to read the park current. In every conversion reset is

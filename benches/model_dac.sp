@@ -3,7 +3,6 @@ DAC bit weights on the loaded top plates, a block run of the model
 * model_dac.sp  DAC bit weights with switch and comparator loads
 * ------------------------------------------------------------------
 
-.include $ROOT/circuits/cdac_half.sp
 
 * Both halves carry their real top-plate loads: a held bootstrap
 * switch and the comparator. Reset is high in cycle 0. Bit 8 switches

@@ -7,6 +7,10 @@ DAC bottom-plate switch admittance at vcm, a block run of the model
 * tracking. The conductance and capacitance seen from the bottom plate
 * stand for the switch behind every bit in the sampling run, where they
 * set how the sampling switch's charge splits at the end of tracking.
+* The drawn DAC half holds its switches flat, so the switch comes from
+* its schematic, whose fingers are those drawn.
+
+.include $ROOT/circuits/dac_switch.sp
 
 vvdda   vdda   0  {vdd}
 vvss    vss    0  0

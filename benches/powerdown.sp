@@ -3,7 +3,6 @@ cisar power-down entry, park levels and current testbench
 * powerdown.sp  pd raised mid-conversion, then the parked macro
 * ------------------------------------------------------------------
 
-.include $ROOT/circuits/cdac_half.sp
 .include $ROOT/circuits/cisar.sp
 
 .model cisar_controller d_cosim simulation="$ROOT/build/cosim/cisar_cosim.so"

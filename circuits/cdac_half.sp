@@ -4,17 +4,16 @@
 
 * Cu is a cap_cmim of 5.2 um x 5.2 um, 40.6 fF at typical (1.5 fF/um2
 * over 27.04 um2; the kit's perimeter term is 40e-18 F/m and adds
-* nothing), so Ctot = 32 Cu = 1.30 pF. The model's sampling run reads
-* 1.32 pF on each top plate with its switches and comparator at tt.
-* The bridge of 5.37 um x 5.37 um is 16/15 of the unit area (43.3 fF).
+* nothing), so Ctot = 32 Cu = 1.30 pF.
 *
-* Top-plate parasitic Cp, counted against 4 % of Ctot (53 fF):
-*   comparator input, outside this cell       15   fF
-*   bootstrap switch junction, outside         10   fF
-*   reset switch on top                         2   fF
-*   bridge bottom plate                         1.6 fF
-*   top wiring                                  8   fF
-*   total                                      36.6 fF  (2.8 %)
+* The cell is drawn by layout/cdac_half.py and every bench simulates
+* its extraction, so the plate and wire loads are Magic's: about 15 fF
+* on top and 12 fF on lsbtop besides the units' own plates. The bridge
+* of 5.41 um x 5.41 um (43.9 fF) is (16 Cu + Cp_lsb) / 15 less its own
+* coupling of 1.1 fF between top and lsbtop, so that the LSB segment
+* weighs one unit.
+
+.include dac_switch.sp
 
 .subckt cdac_half top lsbtop
 + set8 set7 set6 set5 set4 set3 set2 set1 set0
@@ -104,30 +103,7 @@ xc_term lsbtop vcm   cap_cmim w=5.2u l=5.2u
 * The bridge has its bottom plate on top, where its parasitic only adds
 * to Cp (a gain error), and not on lsbtop, where it would skew the
 * bridge weight.
-xc_bridge lsbtop top cap_cmim w=5.37u l=5.37u
-
-* ------------------------------------------------------------------
-* Parasitic estimates
-* ------------------------------------------------------------------
-
-* Estimates, not extracted. A bottom plate (Metal5, 6.2 um square) is
-* about 1 fF to substrate, plus 0.5 fF of its share of the route and
-* 2 fF of route to its switch.
-cbot8  bot8  vss  26f
-cbot7  bot7  vss  14f
-cbot6  bot6  vss  8f
-cbot5  bot5  vss  5f
-cbot4  bot4  vss  3.5f
-cbot3  bot3  vss  14f
-cbot2  bot2  vss  8f
-cbot1  bot1  vss  5f
-cbot0  bot0  vss  3.5f
-cbot_term    vcm     vss  1.5f
-cbot_bridge  top     vss  1.6f
-
-* wiring estimates
-cwire_top    top     vss  8f
-cwire_lsb    lsbtop  vss  4f
+xc_bridge lsbtop top cap_cmim w=5.41u l=5.41u
 
 * ------------------------------------------------------------------
 * Reset and park of top and lsbtop
@@ -163,8 +139,5 @@ xm10 lsbtop  short_b vcm    vdda  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17
 * gone to 0.1 LSB about 10 ns after the edge, well before the strobe.
 xc_dec_ref   vref    vrefn  cap_cmim w=57.7u l=57.7u
 xc_dec_cm    vcm     vss    cap_cmim w=57.7u l=57.7u
-
-* bottom-plate estimate of the vref decoupling
-cbot_dec_ref vrefn   vss  30f
 
 .ends cdac_half

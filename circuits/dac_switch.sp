@@ -72,14 +72,17 @@ xm30 gn     cm_on  n_gn2  vdda  sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p
 * ------------------------------------------------------------------
 
 * vref PMOS, about 2 kohm at ss, -40 C
-xm31 bot    gp     vref   vdda  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   $ 2u: MSB step tau 0.8 ns at ss
+xm31 bot    gp     vref   vdda  sg13_lv_pmos w=2u    l=0.13u ng=2 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   $ 2u: MSB step tau 0.8 ns at ss
 * vrefn NMOS, about 1.7 kohm at ss, -40 C
 xm32 bot    gn     vrefn  vss   sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ 0.5u: matches the vref PMOS
 
 * At ss, -40 C and 1.08 V the PMOS of the vcm gate sees only 0.45 V
 * and is off near vcm, so the NMOS carries the charge there (about
-* 5 kohm at 4u). The PMOS still helps a plate coming down from vref.
-xm33 bot    cm_on  vcm    vss   sg13_lv_nmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u   $ 4u: carries vcm alone at ss
-xm34 bot    cm_off vcm    vdda  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   $ 2u: pulls down from vref
+* 8 kohm at 4u). The PMOS still helps a plate coming down from vref.
+* The switch row's 1 um actives split the three large switches into
+* fingers of 1 um, which at ss conduct 40 % less than one wide finger
+* near vcm, so ng follows the drawn fingers.
+xm33 bot    cm_on  vcm    vss   sg13_lv_nmos w=4u    l=0.13u ng=4 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u   $ 4u: carries vcm alone at ss
+xm34 bot    cm_off vcm    vdda  sg13_lv_pmos w=2u    l=0.13u ng=2 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   $ 2u: pulls down from vref
 
 .ends dac_switch

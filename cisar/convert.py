@@ -11,12 +11,13 @@ import numpy as np
 from cisar import blocks
 from cisar.dc import dc_errors, ideal_code
 from cisar.model import predict_dc_codes
+from cisar.offset import probe as trip_probe
 from cisar.waveform import RecordError, crossings, print_figures, read_table, value_at
 
 COLUMNS = [
     "clock", "power_down", "reset_n", "vddd_pin", "vdda_source", "vref_source",
     "track", "strobe", "outp", "outn", "valid", "cal_done", "code", "trim_code",
-    "vdiff", "residue", "supply_current", "reference_current",
+    "vdiff", "residue", "supply_current", "reference_current", "probe", "probe_input",
 ]
 
 CONVERSIONS = 5
@@ -24,6 +25,7 @@ NOMINAL = [64, 288, 512, 736, 960]   # the codes whose centres the bench applies
 SETTLE = 20e-9      # data and trim are read this long after their strobe
 BEFORE_HOLD = 2e-9  # the input is read this long before track falls
 RAIL = 0.1          # a decided output is within 10 % of vdda of its rail
+PROBE_CODES = {1: 32, 2: 48}   # trim code held through each probe phase
 
 
 def decided(outp, outn, vdda):
@@ -33,6 +35,55 @@ def decided(outp, outn, vdda):
     high_n = outn > (1 - RAIL) * vdda
     low_n = outn < RAIL * vdda
     return (high_p & low_n) | (low_p & high_n)
+
+
+def trim_figures(record, trim_code):
+    """Trip points at codes 32 and 48, and the code that they imply.
+
+    The probes run with cal low. The trim code on the pins is checked
+    against each probe's code at its first strobe. Undecided probe
+    strobes are counted apart from the conversions' own.
+    """
+    time = record["time"]
+    vdda = float(np.median(record["vdda_source"]))
+    view = {
+        "time": time,
+        "supply": record["vdda_source"],
+        "strobe": record["strobe"],
+        "probe": record["probe"],
+        "input": record["probe_input"],
+        "outp": record["outp"],
+    }
+    falls = crossings(time, record["strobe"], vdda / 2, rising=False)
+    phase_at = np.rint(value_at(time, record["probe"], falls))
+
+    trips = {}
+    undecided = 0
+    for phase, code in PROBE_CODES.items():
+        mine = falls[phase_at == phase]
+        if mine.size == 0:
+            raise RecordError(f"the probe at trim code {code} has no strobe")
+        held = float(value_at(time, record["trim_code"], mine[0]))
+        if round(held) != code:
+            raise RecordError(f"trim code {held:.0f} on the pins through the probe at code {code}")
+        low, high, missed = trip_probe(view, phase)
+        trips[code] = (low + high) / 2
+        undecided += missed
+
+    step = (trips[32] - trips[48]) / 16
+    if step <= 0:
+        raise RecordError(
+            f"trip point {1e3 * trips[48]:.3f} mV at code 48 is not below {1e3 * trips[32]:.3f} mV at code 32"
+        )
+    implied = 32 + trips[32] / step
+    return {
+        "trip32_mv": 1e3 * trips[32],
+        "trip48_mv": 1e3 * trips[48],
+        "trim_step_mv": 1e3 * step,
+        "implied_code": implied,
+        "trim_code_error_steps": trim_code - implied,
+        "probe_undecided": undecided,
+    }
 
 
 def analyse(record, vref):
@@ -102,8 +153,12 @@ def analyse(record, vref):
         np.mean(record["reference_current"][window] * record["vref_source"][window]) * 1e6
     )
 
-    # comparator state at each clock edge that ends a strobe
+    # comparator state at each clock edge that ends a strobe, up to the probes
+    probe_start = rises("probe", 0.5)
+    if probe_start.size == 0:
+        raise RecordError("the record never reaches the trip-point probes")
     edges = rises("clock", half_vddd)
+    edges = edges[edges < probe_start[0]]
     strobed = value_at(time, record["strobe"], edges - 2e-9) > vdda / 2
     edges = edges[strobed]
     if edges.size == 0:
@@ -111,6 +166,9 @@ def analyse(record, vref):
     settled = decided(value_at(time, record["outp"], edges), value_at(time, record["outn"], edges), vdda)
     figures["decisions"] = int(edges.size)
     figures["undecided"] = int(np.sum(~settled))
+
+    # trim step and the code that the offset implies
+    figures.update(trim_figures(record, figures["trim_code"]))
 
     return figures, names, vdiff, codes
 

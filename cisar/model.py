@@ -55,24 +55,36 @@ def size_um(token):
 
 
 class DacCells:
-    """Capacitor units of one DAC half, read from the cdac_half netlist.
+    """Capacitor units of one DAC half, read from a cdac_half netlist.
 
     Each bit's units hang between its bottom plate and the top or the
     LSB top; the bridge joins the two tops and the termination ties the
-    LSB top to vcm. Areas are in um2.
+    LSB top to vcm. The netlist is the schematic, with one dac_switch
+    instance a bit, or Magic's flat extraction, whose bottom plates keep
+    the schematic's names bot0 to bot8. Areas are in um2.
     """
 
     def __init__(self, path=DAC_CELL):
         ports, body = subcircuit(path, "cdac_half")
         top, lsbtop = ports[0], ports[1]
 
-        # bottom plate of each bit, from the switch that its set port drives
-        # switch ports: bot set dir pd vdda vss vref vcm vrefn
-        bottoms, supplies = {}, {}
+        # ports: top lsbtop set8..set0 dir8..dir0 reset pd vdda vss vref vcm vrefn
+        supplies = {"vss": ports[-4], "vcm": ports[-2]}
+
+        # bottom plate of each bit, from the switch that its set port
+        # drives (switch ports: bot set dir pd vdda vss vref vcm vrefn),
+        # or from its name once the switches are flat
+        bottoms = {}
         for tokens in body:
             if tokens[-1] == "dac_switch" and re.fullmatch(r"set\d+", tokens[2]):
                 bottoms[tokens[1]] = int(tokens[2][3:])
-                supplies = {"vss": tokens[6], "vcm": tokens[8]}
+        if not bottoms:
+            for tokens in body:
+                if "cap_cmim" in tokens:
+                    for net in tokens[1:3]:
+                        found = re.fullmatch(r"bot(\d+)", net)
+                        if found:
+                            bottoms[net] = int(found.group(1))
 
         self.units = {bit: [] for bit in bottoms.values()}
         self.side = {}
@@ -109,18 +121,20 @@ class DacCells:
 
         Every bit's switch is stood in for by the conductance and
         capacitance of one dac_switch at vcm, from its own block run.
-        Capacitors on the references, which the sampling does not see,
-        are left out.
+        Every other net (supplies, references, controls and the switches'
+        inner nodes) is static while the input is sampled, so it becomes
+        vss, and a capacitor with both ends there drops out.
         """
         names = {
             self.ports["top"]: "top", self.ports["lsbtop"]: "lsbtop",
-            self.ports["vcm"]: "cm", self.ports["vss"]: "vss",
+            self.ports["vcm"]: "cm",
         }
         names.update({bottom: bottom for bottom in self.bottoms})
         lines = [".subckt sampling_load top lsbtop cm vss"]
         for tokens in self.capacitors:
-            if all(net in names for net in tokens[1:3]):
-                lines.append(" ".join([tokens[0], names[tokens[1]], names[tokens[2]], *tokens[3:]]))
+            ends = [names.get(net, "vss") for net in tokens[1:3]]
+            if ends[0] != ends[1]:
+                lines.append(" ".join([tokens[0], *ends, *tokens[3:]]))
         for bottom in self.bottoms:
             lines.append(f"rswitch_{bottom} {bottom} cm {1 / conductance!r}")
             lines.append(f"cswitch_{bottom} {bottom} vss {capacitance!r}")
@@ -622,7 +636,7 @@ def predict_dc_codes(folder, header, netlist, vdiff, trim_code):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vref = header_param(header, "vref")
-    cells = DacCells()
+    cells = DacCells(netlist)
     switch, leak = simulate([switch_run(), leak_run()], folder, header, netlist)
     write_sampling_load(folder, cells, switch)
 

@@ -86,7 +86,7 @@ def main():
 
 
 def run(folder, header, netlist, vref, kelvin, seed):
-    cells = model.DacCells()
+    cells = model.DacCells(netlist)
 
     # ------------------------------------------------------------------
     # Block runs

@@ -18,20 +18,21 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss", "ff"]
-CONFIGURATIONS = ["cisar", "comparator"]
+CONFIGURATIONS = ["cisar", "comparator", "cdac_half"]
 
 # Where each bench's figure comes from. Benches that hold the comparator
-# simulate its extraction beside the schematics of the other blocks.
+# or the DAC half simulate their extractions beside the schematics of the
+# other blocks.
 ORIGIN = {
     "model":      "model",
-    "convert":    "schematic, extracted comparator",
+    "convert":    "schematic, extracted DAC and comparator",
     "calibrate":  "schematic, extracted comparator",
     "resolve":    "extracted",
     "noise":      "extracted, .noise estimate",
     "trim_sweep": "extracted",
     "trim_mismatch": "extracted",
-    "powerdown":  "schematic, extracted comparator",
-    "dac_step":   "schematic",
+    "powerdown":  "schematic, extracted DAC and comparator",
+    "dac_step":   "extracted",
     "bootstrap":  "schematic",
     "logic":      "RTL",
     "flow":       "routed layout",
@@ -87,6 +88,30 @@ def read_pending():
             key, _, reason = line.partition(" ")
             pending[key] = reason.strip()
     return pending
+
+
+def read_dac_schematic():
+    """{(bench, figure): {corner: value}} of the DAC half before it was drawn."""
+    path = ROOT / "doc" / "dac_schematic.csv"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    table = {}
+    for line in csv.DictReader(lines):
+        table[line["bench"], line["figure"]] = {corner: float(line[corner]) for corner in CORNERS}
+    return table
+
+
+def bench_figure(folder, bench, corner, name):
+    """The last 'name = number' that a bench printed at a corner, or None."""
+    found = None
+    for log in sorted((folder / "spec" / bench / corner).glob("*.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            key, equals, value = line.partition("=")
+            if equals and key.strip() == name:
+                try:
+                    found = float(value)
+                except ValueError:
+                    raise DatasheetError(f"{log}: unreadable figure '{line.strip()}'") from None
+    return found
 
 
 def commit():
@@ -208,7 +233,41 @@ PLOTS = [
     ("wake.png", "wake to first code from the converter run at typical"),
     ("offset.png", "comparator offset before and after the wake trim over the samples"),
     ("comparator_layout.png", "comparator layout"),
+    ("cdac_half_layout.png", "DAC half layout: decoupling capacitors, unit array and switch row"),
 ]
+
+# DAC figures compared before and after the DAC was drawn
+DAC_FIGURES = [
+    ("top-plate parasitic", "% of Ctot", "dac_step", "cp_pct"),
+    ("bridge weight error", "%", "dac_step", "bridge_error_pct"),
+    ("gain error", "%", "convert", "gain_error_pct"),
+    ("DNL, model", "LSB", "model", "dnl_lsb"),
+    ("INL, model", "LSB", "model", "inl_lsb"),
+    ("SNDR, model", "dB", "model", "sndr_db"),
+    ("ENOB, model", "bits", "model", "enob"),
+    ("code for the centre of 64", "", "convert", "code_64"),
+    ("code for the centre of 288", "", "convert", "code_288"),
+    ("code for the centre of 512", "", "convert", "code_512"),
+    ("code for the centre of 736", "", "convert", "code_736"),
+    ("code for the centre of 960", "", "convert", "code_960"),
+    ("model against transistors", "LSB", "convert", "model_error_lsb"),
+]
+
+
+def dac_comparison(folder):
+    """Lines of the table of the DAC half as a schematic and as drawn."""
+    before = read_dac_schematic()
+    lines = [
+        "| Figure | Unit | " + " | ".join(f"{corner} schematic | {corner} drawn" for corner in CORNERS) + " |",
+        "|---|---|" + "---|---|" * len(CORNERS),
+    ]
+    for caption, unit, bench, name in DAC_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            drawn = bench_figure(folder, bench, corner, name)
+            cells += [number(before[bench, name][corner]), number(drawn) if drawn is not None else "not run"]
+        lines.append(f"| {caption} | {unit} | " + " | ".join(cells) + " |")
+    return lines
 
 
 def characteristics(rows, values):
@@ -255,7 +314,8 @@ def write(signoff, output):
         "",
         f"Figures of the sign-off run of {date} at commit {commit()} "
         f"(`signoff run signoff/cisar.toml`, verdict {report.get('verdict', 'unknown')}, and "
-        f"`signoff run signoff/comparator.toml`, verdict {reports['comparator'][0].get('verdict', 'unknown')}).",
+        f"`signoff run signoff/comparator.toml`, verdict {reports['comparator'][0].get('verdict', 'unknown')}, and "
+        f"`signoff run signoff/cdac_half.toml`, verdict {reports['cdac_half'][0].get('verdict', 'unknown')}).",
         "",
         "## 1. Description",
         "",
@@ -288,6 +348,13 @@ def write(signoff, output):
         f"{number(by_corner({}, values['comparator'].get('resolve_1mv', {})).get('ss', (None,))[0])} ns "
         "at the slow corner (`signoff run signoff/comparator.toml`).",
         "",
+        "The DAC half is drawn and every bench that holds it simulates its extraction. The "
+        "following table sets its figures against those of its schematic with estimated plate "
+        "and wire loads (the clean-clone CI run of commit 0724252, doc/dac_schematic.csv). The "
+        "comparator is extracted in both.",
+        "",
+        *dac_comparison(signoff / "cisar"),
+        "",
         "## 5. Timing",
         "",
         "The controller counts cycles of the 16 MHz clock as follows.",
@@ -313,6 +380,7 @@ def write(signoff, output):
         "| Block | Area | Run |",
         "|---|---|---|",
         f"| comparator with trim banks, drawn | {number(reports['comparator'][0].get('figures', {}).get('comparator.area_um2'))} um² | signoff/comparator.toml |",
+        f"| DAC half with its switches and decoupling, drawn (two in the macro) | {number(reports['cdac_half'][0].get('figures', {}).get('cdac_half.area_um2'))} um² | signoff/cdac_half.toml |",
         f"| controller, routed ({figure('controller_cells')} cells) | {figure('controller_area')} um² | flow |",
         "",
         "## 8. Unmet rows",

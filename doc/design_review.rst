@@ -440,3 +440,167 @@ VDD=1.08 TEMP=-40``, ff with its defaults, ``SAMPLES=100 SEED=3`` and
      - 28 to 39
      - 2.78 mV
      - 31.5 s
+
+7. Findings of the review of the drawn DAC and the converter's mismatch rows
+============================================================================
+
+The converter was reviewed again before its DAC half was drawn: the
+benches of the whole converter with mismatch were read against the
+spread of the comparator's offset, and the DAC's parasitic estimates
+against what a drawn array would carry. Each finding is listed with the
+run that now covers it. Figures come from ``signoff sim`` runs of the
+benches named on 2026-12-24, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - The converter's mismatch rows could not tell a working trim from
+       a dead one. The mid-scale input sits at the centre of code 512,
+       so midscale_error_lsb stays within 2 LSB for any offset up to
+       about 4.4 mV, and the fit takes out any common offset. A search
+       held at code 32 passed one sample at ss with a probability of
+       0.85 and at ff of 0.69.
+     - After its five codes the converter bench lowers rst_n, and a
+       bench-side copy of the controller's cosimulation library
+       (benches/convert_probe.v) holds the trim at code 32 and then 48
+       while the bench finds the comparator's trip point at each by
+       successive approximation (ten strobes from 32 mV). The step is
+       (trip32 - trip48) / 16 and the code that the offset implies is
+       32 + trip32 / step. The row trim_code_implied requires the final
+       trim code within two steps of it, on the mismatch samples at ss
+       and ff.
+     - convert with mismatch in CI (two samples at ss and two at ff),
+       and a dead trim run outside CI (below). The probes add 1.35 us
+       to the run, about 190 s of CPU at ss.
+   * - 2
+     - The schematic's plate and wire estimates of the DAC half (top
+       11.6 fF, lsbtop 5.5 fF) were far below what the drawn half
+       carries, so the top-plate parasitic, the bridge weight and the
+       gain were all optimistic.
+     - The half is drawn by layout/cdac_half.py and layout/dac_switch.py
+       and every bench that holds it simulates Magic's extraction. The
+       first drawing read 4.27 %, 3.90 % and 4.71 % of Ctot at tt, ss
+       and ff, over the limit of 4 %. Two redrawings of the top-plate
+       routes brought it to 3.51 %, 3.21 % and 3.88 % (note "Top-plate
+       parasitic of the drawn DAC over its limit").
+     - signoff/cdac_half.toml (DRC, LVS, extraction and
+       dac_top_plate_parasitic on the drawn half) and the same row in
+       signoff/cisar.toml.
+   * - 3
+     - lsbtop's drawn load made the LSB segment light behind a bridge
+       of 16/15 Cu: about +0.45 LSB of DNL at every sixteenth code.
+     - The bridge is (16 Cu + Cp_lsb) / 15 on the drawn load, 5.41 um,
+       and the layout reads it from the schematic (note "LSB segment
+       light on the extracted DAC").
+     - dac_step's bridge_error_pct of -0.19 %, -0.06 % and -0.36 % at
+       tt, ss and ff, and the model's DNL on the extraction. The fault
+       bridge_size sets the bridge to one unit in both and fails
+       sndr_nyquist.
+   * - 4
+     - The switch row's 1 um actives split the 4 um vcm switch into
+       four fingers, which at ss conduct 40 % less than one wide
+       finger near vcm, so a plate took 33.5 ns instead of 20.6 ns to
+       return from vref to vcm.
+     - The schematic gives the large switches their drawn finger
+       counts (note "DAC switch slower to vcm as drawn"). A plate
+       returns to vcm only in the 62.5 ns reset cycle.
+     - dac_step's settling figure and the converter's codes, on the
+       extraction.
+   * - 5
+     - The extraction and the probes together took a converter run at
+       ss past signoff's 30-minute time-out of a bench.
+     - Couplings under 0.1 fF of the DAC's extraction, but none of top
+       and lsbtop, go to vss at both ends, and the converter bench runs
+       at a relative tolerance of 3e-4 (note "Converter run time on the
+       drawn DAC").
+     - The same codes, trim code and model codes at tt and ss before
+       and after, listed in the note.
+
+How often a dead trim escapes the new row follows from the offset
+before trim. With the code held at 32 the row's figure is -trip32 /
+step, so a sample escapes when its offset lies within two steps of
+zero, with a probability of erf(2 step / (sigma sqrt 2)). The sigmas of
+the offset before trim are those of the 30 calibrate samples of the CI
+run of commit 0724252, and the steps the nominal ones of trim_sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 20 20 20
+
+   * - Corner
+     - Sigma over step
+     - One sample escapes
+     - Two samples escape
+     - Mid-scale row, one sample
+   * - ss, -40 C, 1.08 V
+     - 2.48 / 0.482 = 5.15
+     - 0.303
+     - 0.092
+     - 0.854
+   * - ff, 125 C, 1.32 V
+     - 3.19 / 1.221 = 2.61
+     - 0.556
+     - 0.309
+     - 0.693
+
+A dead trim escapes all four CI samples with a probability of
+0.092 x 0.309 = 2.8 %, so the row catches it 97 % of the time, against
+41 % for the mid-scale row alone. The review had estimated more than
+99 % from the wider offset of the comparator before it was resized.
+
+The dead trim was run outside CI on a scratch copy of the project with
+tests/cases/trim_stuck.patch applied, a deliberate test bug that keeps
+the search's strobes and votes but never changes a trim bit, through
+``signoff sim signoff/cisar.toml convert --samples 2`` at ss and at
+ff (the command of ``make convert-mc``, run once a corner), on the
+schematic DAC on 2026-12-24.
+The same seeds were run without the patch where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 14 16 14 16
+
+   * - Sample
+     - Trim code
+     - Trip at 32
+     - Implied code
+     - trim_code_error_steps
+     - Mid-scale error
+     - Without the patch
+   * - ss 1
+     - 32
+     - 3.394 mV
+     - 39.07
+     - -7.07
+     - -2 LSB
+     - 39, error -0.07
+   * - ss 2
+     - 32
+     - 5.779 mV
+     - 44.23
+     - -12.23
+     - -3 LSB
+     - not run
+   * - ff 1
+     - 32
+     - 5.271 mV
+     - 36.32
+     - -4.32
+     - -3 LSB
+     - 37, error +0.68
+   * - ff 2
+     - 32
+     - 7.896 mV
+     - 38.51
+     - -6.51
+     - -5 LSB
+     - 39, error +0.49
+
+Every dead-trim sample fails the new row. The mid-scale row passes ss
+sample 1 on its limit.

@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------
-# plot.py  writes doc/plots/comparator_layout.png from the GDS
+# plot.py  PNG of a drawn cell for the datasheet
 # ------------------------------------------------------------------
 
-# Usage: $PYTHON_EXE layout/plot.py [GDS] [PNG]
+# Usage: $PYTHON_EXE layout/plot.py [GDS] [PNG], by default the comparator
 
 import os
 import sys

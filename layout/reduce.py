@@ -123,16 +123,54 @@ def reduce(lines):
     return header + kept[:ends] + written + kept[ends:], len(order)
 
 
+def ground_small(lines, below, keep, ground="vss"):
+    """Move each coupling capacitor under below to ground at both its ends.
+
+    Every node keeps its total capacitance, and only the crosstalk of
+    the small couplings is lost. Couplings that touch a net of keep stay
+    as they are. Capacitors to ground are summed a node. Returns the
+    lines and the number of couplings moved.
+    """
+    kept, grounded, moved = [], {}, 0
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc" or len(fields) != 4:
+            kept.append(line)
+            continue
+        first, second, value = fields[1], fields[2], number(fields[3])
+        if ground in (first, second):
+            node = second if first == ground else first
+            grounded[node] = grounded.get(node, 0.0) + value
+        elif value < below and not {first, second} & keep:
+            for node in (first, second):
+                grounded[node] = grounded.get(node, 0.0) + value
+            moved += 1
+        else:
+            kept.append(line)
+    ends = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
+    written = [f"Cground_{index} {node} {ground} {value:.6g}\n"
+               for index, (node, value) in enumerate(grounded.items()) if node != ground]
+    return kept[:ends] + written + kept[ends:], moved
+
+
 def main():
-    if len(sys.argv) not in (3, 4):
-        raise SystemExit("usage: reduce.py EXTRACTED MERGED [FINGERS]")
-    source, reduced = sys.argv[1:3]
+    arguments = sys.argv[1:]
+    below, keep = None, set()
+    if arguments[:1] == ["--ground"]:
+        below, keep = number(arguments[1]), set(arguments[2].split(","))
+        arguments = arguments[3:]
+    if len(arguments) not in (2, 3):
+        raise SystemExit("usage: reduce.py [--ground BELOW KEPT,NETS] EXTRACTED MERGED [FINGERS]")
+    source, reduced = arguments[:2]
     with open(source) as handle:
         lines = keep_areas(handle.readlines())
+    if below is not None:
+        lines, moved = ground_small(lines, below, keep)
+        print(f"reduce: {moved} couplings under {below:g} F grounded, those of {', '.join(sorted(keep))} kept")
 
     # unmerged fingers
-    if len(sys.argv) > 3:
-        fingers = sys.argv[3]
+    if len(arguments) > 2:
+        fingers = arguments[2]
         header = ["* Magic's fingers with zero areas kept by layout/reduce.py; generated, not edited\n"]
         with open(fingers, "w") as handle:
             handle.writelines(header + lines)

@@ -31,7 +31,8 @@ def test_dac_cells_of_the_netlist():
     assert counts == [1, 2, 4, 8, 1, 2, 4, 8, 16]
     assert [cells.side[bit] for bit in range(9)] == ["lsb"] * 4 + ["top"] * 5
     assert len(cells.bridge) == 1 and len(cells.termination) == 1
-    assert sum(cells.bridge) / cells.unit_area == pytest.approx(16 / 15, rel=2e-3)
+    # sized above 16/15 of a unit for the drawn lsbtop's load
+    assert 16 / 15 < sum(cells.bridge) / cells.unit_area < 17 / 15
 
 
 def test_sampling_load_holds_every_unit():
@@ -61,8 +62,9 @@ def test_split_dac_finds_its_parasitics():
 def test_split_dac_without_parasitics_is_binary():
     cells, steps = synthetic_dac(0.0, 0.0)
     bridge = sum(cells.bridge) / cells.unit_area
-    # the bridge is drawn 16/15 of a unit to the nearest grid step
-    assert steps[:4] / steps[4] * bridge / (16 / 15) == pytest.approx([1 / 16, 1 / 8, 1 / 4, 1 / 2], rel=1e-3)
+    # each LSB unit reaches top through the bridge in series with the 16
+    # units on lsbtop, so it weighs bridge / (16 + bridge) of an MSB unit
+    assert steps[:4] / steps[4] == pytest.approx(np.array([1, 2, 4, 8]) * bridge / (16 + bridge), rel=1e-3)
     assert steps[4:] == pytest.approx(VREF / 2 / 32 * np.array([1, 2, 4, 8, 16]), rel=1e-3)
 
 

@@ -80,3 +80,26 @@ def test_garbled_value_fails():
     text = (CASES / "fingers.spice").read_text().replace("w=1u l=0.13u", "w=1x l=0.13u")
     with pytest.raises(ValueError):
         reduce.reduce(text.splitlines(keepends=True))
+
+
+def capacitors(lines):
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] == "C":
+            key = frozenset(fields[1:3])
+            found[key] = found.get(key, 0.0) + reduce.number(fields[3])
+    return found
+
+
+def test_small_couplings_go_to_ground_at_both_ends():
+    lines = (CASES / "couplings.spice").read_text().splitlines(keepends=True)
+    grounded, moved = reduce.ground_small(lines, 1e-16, {"top"})
+    found = capacitors(grounded)
+    assert moved == 1
+    assert found[frozenset(("a", "b"))] == pytest.approx(4e-16)
+    assert found[frozenset(("top", "a"))] == pytest.approx(2e-17)
+    assert found[frozenset(("a", "vss"))] == pytest.approx(1.05e-15)
+    assert found[frozenset(("b", "vss"))] == pytest.approx(2.05e-15)
+    assert sum(found.values()) == pytest.approx(sum(capacitors(lines).values()) + 5e-17)
+    assert grounded[-1].startswith(".ends")

@@ -27,8 +27,8 @@ decisions, and power_gate parks every analog block while pd is high.
 | Block | File | Contents |
 |---|---|---|
 | bootstrap_switch | circuits/bootstrap_switch.sp | gate-bootstrapped switch of two NMOS in series, their middle node tied to vcm in hold, k of 0.84 |
-| dac_switch | circuits/dac_switch.sp | break-before-make bottom-plate switch to vref, vcm or vrefn |
-| cdac_half | circuits/cdac_half.sp | split merged-capacitor-switching DAC, 47 cap_cmim units of 41.4 fF |
+| dac_switch | circuits/dac_switch.sp | break-before-make bottom-plate switch to vref, vcm or vrefn; drawn inside cdac_half by layout/dac_switch.py |
+| cdac_half | circuits/cdac_half.sp | split merged-capacitor-switching DAC, 47 cap_cmim units of 40.6 fF with their switches and decoupling; drawn by layout/cdac_half.py |
 | comparator | circuits/comparator.sp | integrating preamp, gain stage, latch, SR latch, 6-bit MOS-gate trim and a 0.75-unit calibration capacitor; drawn by layout/comparator.py |
 | comparator_pair | circuits/comparator_pair.sp | input pair and current-limiting tail of the preamp |
 | power_gate | circuits/power_gate.sp | park and park_b from pd |
@@ -119,7 +119,9 @@ The other targets are listed in the following table.
 
 | Target | What it runs |
 |---|---|
-| `make comp-layout pex` | draws the comparator (build/layout/comparator.gds), runs KLayout DRC and netgen LVS through signoff, extracts it with Magic and reruns the resolve bench at ss on the extraction |
+| `make comp-layout` | draws the comparator (build/layout/comparator.gds) and runs KLayout DRC and netgen LVS on it through signoff |
+| `make dac-layout` | draws the DAC half (build/layout/cdac_half.gds) and runs KLayout DRC and netgen LVS on it through signoff |
+| `make pex` | extracts both drawn cells with Magic and reruns the resolve bench on the comparator and the DAC step bench on the DAC half at ss |
 | `make pex-fingers` | the resolve bench at ss on the extraction with its fingers unmerged (build/extracted/comparator_fingers.spice), in build/pex-fingers or PEX_FINGERS_OUT |
 | `make model CORNER=ss` | the model's block runs at that corner, then SNDR, ENOB, DNL and INL of the model, its gain terms and its wake trim with and without the vote |
 | `make datasheet` | doc/datasheet.md and its plots from the figures and records that `make test` leaves |
@@ -128,14 +130,18 @@ The other targets are listed in the following table.
 | `make crossings` | every block bench at the six corner crossings (doc/crossings.rst), outside CI |
 | `make plots` | the datasheet's plots alone |
 
-`make all` builds the controller's cosimulation library, the Python
-environment, the comparator layout and its extraction. Every bench that
-holds the comparator simulates that extraction, Magic's netlist with
-its parallel fingers merged by layout/reduce.py
-(build/extracted/comparator_reduced.spice). The merge keeps the gate
-fringe of every finger (doc/notes/extracted-finger-merge.md).
-signoff/comparator.toml checks the layout and judges resolve_1mv on it
-alone.
+`make all` builds the controller's cosimulation libraries (the
+converter bench's adds its trip-point probes), the Python environment,
+and the layouts and extractions of the comparator and the DAC half.
+Every bench that holds either cell simulates its extraction, Magic's
+netlist with its parallel fingers merged by layout/reduce.py
+(build/extracted/comparator_reduced.spice and
+build/extracted/cdac_half_reduced.spice). The merge keeps the gate
+fringe of every finger (doc/notes/extracted-finger-merge.md), and the
+DAC's couplings under 0.1 fF, but none of its top plates, go to vss at
+both ends (doc/notes/convert-run-time.md). signoff/comparator.toml and
+signoff/cdac_half.toml check the layouts and judge resolve_1mv and
+dac_top_plate_parasitic on each cell alone.
 
 `.ci/run` installs what is missing, builds, and runs `make test`'s steps,
 then prints the CPU seconds of each bench and its wall time. On a clean
@@ -162,6 +168,8 @@ with the runs that cover them, doc/crossings.rst the corner crossings,
 and doc/notes/ one note for each design failure met, with its cause and
 fix. The plots in doc/plots/ are written by the scripts beside them
 from the records of a sign-off run, and
-doc/plots/comparator_layout.png by layout/plot.py. verif/README.md
+doc/plots/comparator_layout.png and doc/plots/cdac_half_layout.png by
+layout/plot.py (`$PYTHON_EXE layout/plot.py build/layout/cdac_half.gds
+doc/plots/cdac_half_layout.png`). verif/README.md
 describes the controller's testbench and reset test, and flow/ holds
 the controller's stock OpenROAD flow.
