@@ -103,6 +103,12 @@ rinn  inn_probe  vinn  200
 * move of the one before.
 .param first = 32m
 
+* The probes feed only the mismatch samples' row, so convert.py sets
+* probes to 0 for a nominal run, which then ends 100 ns after the fifth
+* valid.
+.param probes = 1
+.csparam tstop = {probes > 0.5 ? tprobe2 + 11 * period + 10n : tvalid + 4102.5n}
+
 vprobe   probe   0  pwl(0 0 {tprobe1 + 8n} 0 {tprobe1 + 8.1n} 1 {tprobe2 + 8n} 1 {tprobe2 + 8.1n} 2)
 bstep    step    0  v = v(probe) > 1.5 ? (time > {tprobe2 + 2 * period} ? {first} * pow(0.5, floor((time - {tprobe2}) / {period}) - 2) : 0) :
 +                       v(probe) > 0.5 ? (time > {tprobe1 + 2 * period} ? {first} * pow(0.5, floor((time - {tprobe1}) / {period}) - 2) : 0) : 0
@@ -159,9 +165,9 @@ save v(clk) v(pd) v(rst_n) v(vinp) v(vinn) v(vdda) v(vddd) v(vref_src)
 + v(valid) v(cal_done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4)
 + v(data3) v(data2) v(data1) v(data0) v(trim5) v(trim4) v(trim3) v(trim2)
 + v(trim1) v(trim0) i(vvdda) i(vvref) v(vdda_src) v(acc) v(probe)
-* the last probe's last move at 8479 ns, from tprobe2 + 11 periods and
-* 4 ns, which .control can't read as parameters; internal steps up to 1 ns
-tran 0.25n 8485n 0 1n
+* past the last probe's last move, 4 ns after tprobe2 + 11 periods, or
+* 100 ns after the fifth valid; internal steps up to 1 ns
+tran 0.25n $&tstop 0 1n
 
 * Pins are read against half of vddd. The record goes out on a 0.25 ns
 * grid for the measurement script.

@@ -86,7 +86,7 @@ def trim_figures(record, trim_code):
     }
 
 
-def analyse(record, vref):
+def analyse(record, vref, probes=True):
     """Figures of the record, with the held inputs and their codes."""
     time = record["time"]
     half_vddd = float(np.median(record["vddd_pin"])) / 2
@@ -168,7 +168,8 @@ def analyse(record, vref):
     figures["undecided"] = int(np.sum(~settled))
 
     # trim step and the code that the offset implies
-    figures.update(trim_figures(record, figures["trim_code"]))
+    if probes:
+        figures.update(trim_figures(record, figures["trim_code"]))
 
     return figures, names, vdiff, codes
 
@@ -183,14 +184,18 @@ def main():
         print(f"convert: {name} is not set, run through signoff", file=sys.stderr)
         return 1
 
+    # A mismatch sample feeds only rows that read no model figure, so it
+    # leaves out the model's block runs, and a nominal run leaves out the
+    # trip-point probes, which feed only the samples' row. Both keep CI
+    # within its time.
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
     try:
-        blocks.simulate([blocks.Run("run", blocks.BENCHES / "convert.sp")], folder, header, netlist)
+        run = blocks.Run("run", blocks.BENCHES / "convert.sp", {"probes": int(sample)})
+        blocks.simulate([run], folder, header, netlist)
         record = read_table(folder / "convert.dat", COLUMNS)
-        figures, names, vdiff, codes = analyse(record, vref)
+        figures, names, vdiff, codes = analyse(record, vref, probes=sample)
 
-        # A mismatch sample feeds only rows that read no model figure, so
-        # it leaves out the model's block runs and keeps CI within its time.
-        if os.environ.get("SIGNOFF_SEED"):
+        if sample:
             print_figures(figures)
             return 0
 

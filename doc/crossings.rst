@@ -71,10 +71,18 @@ this configuration.
 The run was started on 2026-12-23 at 22:42 UTC and ended at 23:10 UTC
 with ``make crossings CROSSINGS_CORES=8``, from the project's root, at
 commit 0724252, on the resized comparator as drawn (its extraction with
-merged fingers). Every other block is the schematic, with the estimated
-wire and plate loads of the circuit files. convert holds the model's
-prediction of its codes, so it prints model_error_lsb at every
+merged fingers). Every other block was the schematic, with the
+estimated wire and plate loads of the circuit files. convert holds the
+model's prediction of its codes, so it prints model_error_lsb at every
 crossing.
+
+Once the DAC half was drawn, the two benches that hold it and feed rows
+here were run again on its extraction, at commit 3e6447a on 2026-12-24
+from 03:49 to 04:10 UTC: ``signoff sim crossings/crossings.toml convert
+-j 6`` and ``signoff sim crossings/crossings.toml dac_step -j 2``, side
+by side. The convert and dac_step rows of section 3 come from that run,
+and every other row from the first. powerdown, which also holds the DAC,
+was not run again.
 
 Every run ended, and every row was met at every crossing. The verdict
 was SIGNOFF FAIL for one item alone: the pending row of the trim reach
@@ -114,23 +122,23 @@ of the samples (carry).
      - tt_hot
      - ss_passive_bcs
      - ff_passive_wcs
-   * - function_corners (% FS)
+   * - function_corners (% FS), extracted DAC
      - ≤ 3
-     - 1.17
-     - 1.37
-     - 1.37
      - 1.27
      - 1.47
-     - 1.17
-   * - dc_linearity (LSB)
+     - 1.46
+     - 1.47
+     - 1.56
+     - 1.27
+   * - dc_linearity (LSB), extracted DAC
      - ≤ 3
-     - 0.00
-     - 0.00
+     - 0.40
+     - 0.40
+     - 0.40
+     - 0.40
      - 0.40
      - 0.30
-     - 0.40
-     - 0.00
-   * - midscale_error (LSB)
+   * - midscale_error (LSB), extracted DAC
      - ±2
      - 0.00
      - 0.00
@@ -138,15 +146,15 @@ of the samples (carry).
      - 0.00
      - 0.00
      - 0.00
-   * - gain_error, reported only (%)
+   * - gain_error, reported only (%), extracted DAC
      - none
-     - 2.68
-     - 3.13
-     - 3.04
-     - 2.90
+     - 2.95
+     - 3.39
+     - 3.26
      - 3.21
-     - 2.68
-   * - wake_to_first_code (us)
+     - 3.48
+     - 2.90
+   * - wake_to_first_code (us), extracted DAC
      - ≤ 4
      - 2.84
      - 2.84
@@ -154,22 +162,30 @@ of the samples (carry).
      - 2.84
      - 2.84
      - 2.84
-   * - analog_power (uW)
+   * - analog_power (uW), extracted DAC
      - ≤ 30
-     - 12.88
-     - 12.12
-     - 10.90
-     - 12.61
-     - 7.69
-     - 19.44
-   * - model_error_lsb, not a row here (LSB)
+     - 13.43
+     - 12.55
+     - 11.48
+     - 13.14
+     - 8.07
+     - 20.24
+   * - model_error_lsb, not a row here (LSB), extracted DAC
      - ≤ 1 at the corners
+     - 1
+     - 2
+     - 1
      - 0
      - 1
-     - 1
      - 0
-     - 1
-     - 1
+   * - trim_code_error_steps, not a row here, extracted DAC
+     - ±2 with mismatch
+     - 0.51
+     - 0.21
+     - 0.43
+     - 0.29
+     - 0.46
+     - 0.18
    * - powerdown_current (uA)
      - ≤ 5
      - 0.0043
@@ -234,14 +250,14 @@ of the samples (carry).
      - 0.76
      - 0.73
      - 0.76
-   * - dac_top_plate_parasitic (% of Ctot)
+   * - dac_top_plate_parasitic (% of Ctot), extracted DAC
      - ≤ 4
-     - 2.97
-     - 3.62
-     - 3.26
-     - 3.26
-     - 3.62
-     - 2.97
+     - 3.21
+     - 3.88
+     - 3.51
+     - 3.52
+     - 3.88
+     - 3.21
    * - bootstrap_gate_drain (V)
      - ≤ 1.65
      - 1.59
@@ -259,10 +275,16 @@ of the samples (carry).
      - 1.33
      - 1.55
 
-The converter reached trim code 33 and settled all 68 comparator
-decisions to a rail at every crossing. The model's codes were within
-1 LSB of the transistors' at every crossing. analog_power is largest at
-ff_passive_wcs, 19.44 uW against the limit of 30 uW.
+On the extracted DAC the converter reached trim code 33 and settled
+all 68 comparator decisions to a rail at every crossing, and the
+trip-point probes found that code within 0.18 to 0.51 steps of the one
+that the offset at code 32 implies. The model's codes were within 1 LSB
+of the transistors' at every crossing but ff_hot_low, where it gave 48
+and 977 against 49 and 975 at the ends of the scale: 2 LSB. The model
+has no term for that gain difference yet, and model_agreement binds it
+only at tt, ss and ff. analog_power is largest at ff_passive_wcs,
+20.24 uW against the limit of 30 uW (19.44 uW on the schematic DAC,
+whose drawn bottom-plate routes add switching charge).
 
 4. Trim reach and carry
 =======================
@@ -284,21 +306,33 @@ lies between 0.68 and 1.26 nominal steps.
 ===========
 
 The ngspice analysis time of the convert bench's transient is given in
-the following table, in seconds of CPU, with eight runs side by side.
+the following table, in seconds of CPU, for the first run (schematic
+DAC, eight runs side by side) and the rerun on the extracted DAC with
+the trip-point probes (eight runs side by side, at a relative tolerance
+of 3e-4).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 14 14 14 14
+   :widths: 16 14 14 14 14 14 14
 
-   * - ss_cold_high
+   * - Run
+     - ss_cold_high
      - ff_hot_low
      - tt_cold
      - tt_hot
      - ss_passive_bcs
      - ff_passive_wcs
-   * - 960
+   * - schematic DAC
+     - 960
      - 688
      - 806
      - 724
      - 946
      - 696
+   * - extracted DAC
+     - 1116
+     - 767
+     - 941
+     - 781
+     - 1057
+     - 770

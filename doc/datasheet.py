@@ -254,8 +254,12 @@ DAC_FIGURES = [
 ]
 
 
-def dac_comparison(folder):
-    """Lines of the table of the DAC half as a schematic and as drawn."""
+def dac_comparison(signoff):
+    """Lines of the table of the DAC half as a schematic and as drawn.
+
+    dac_step runs in the DAC's own configuration, the other benches in
+    the macro's.
+    """
     before = read_dac_schematic()
     lines = [
         "| Figure | Unit | " + " | ".join(f"{corner} schematic | {corner} drawn" for corner in CORNERS) + " |",
@@ -264,6 +268,7 @@ def dac_comparison(folder):
     for caption, unit, bench, name in DAC_FIGURES:
         cells = []
         for corner in CORNERS:
+            folder = signoff / ("cdac_half" if bench == "dac_step" else "cisar")
             drawn = bench_figure(folder, bench, corner, name)
             cells += [number(before[bench, name][corner]), number(drawn) if drawn is not None else "not run"]
         lines.append(f"| {caption} | {unit} | " + " | ".join(cells) + " |")
@@ -353,8 +358,12 @@ def write(signoff, output):
         "and wire loads (the clean-clone CI run of commit 0724252, doc/dac_schematic.csv). The "
         "comparator is extracted in both.",
         "",
-        *dac_comparison(signoff / "cisar"),
+        *dac_comparison(signoff),
         "",
+        f"The drawn half's top-plate parasitic (dac_top_plate_parasitic, at most 4 % of Ctot) is "
+        f"judged by `signoff run signoff/cdac_half.toml`: "
+        + ", ".join(f"{number(by_corner({}, values['cdac_half'].get('dac_top_plate_parasitic', {})).get(corner, (None,))[0])} % at {corner}"
+                    for corner in CORNERS) + ".",        "",
         "## 5. Timing",
         "",
         "The controller counts cycles of the 16 MHz clock as follows.",

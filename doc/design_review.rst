@@ -499,9 +499,10 @@ benches named on 2026-12-24, unless another run is named.
        and the layout reads it from the schematic (note "LSB segment
        light on the extracted DAC").
      - dac_step's bridge_error_pct of -0.19 %, -0.06 % and -0.36 % at
-       tt, ss and ff, and the model's DNL on the extraction. The fault
-       bridge_size sets the bridge to one unit in both and fails
-       sndr_nyquist.
+       tt, ss and ff, judged by the row dac_bridge_weight (within 1 %,
+       0.16 LSB of DNL) in signoff/cdac_half.toml, and the model's DNL
+       on the extraction. The fault bridge_size sets the bridge to one
+       unit in both and fails dac_bridge_weight.
    * - 4
      - The switch row's 1 um actives split the 4 um vcm switch into
        four fingers, which at ss conduct 40 % less than one wide

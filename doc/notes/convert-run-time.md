@@ -30,4 +30,14 @@ transient from 803 to 631 s at tt with the same codes, trim code and
 model codes, and analog power 11.32 against 11.41 uW. At ss it ran
 814 s against 1062 s in CI with the same codes and 7.74 against
 7.76 uW. The offset benches (calibrate, trim sweep, trim mismatch and
-resolve) keep the header's 1e-4.
+resolve) keep the header's 1e-4. The probes run only in the mismatch
+samples, whose row alone reads them, so a nominal run ends 100 ns after
+its fifth code as before.
+
+With these the clean-clone CI run of commit 3e6447a, which still probed
+in the nominal runs and ran dac_step in both configurations, took
+1981 s (33 minutes) on 8 cores: 7515 s of CPU in convert's 16 runs
+(transients of 804 to 1361 s), 3139 s in calibrate's 90 and 1801 s in
+trim_mismatch's 60, each run slowed by the seven others beside it.
+dac_top_plate_parasitic is since judged only in signoff/cdac_half.toml,
+on the same extraction.
