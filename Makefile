@@ -24,8 +24,12 @@ DAC_LAYOUT := $(BUILD)/layout/cdac_half.gds
 DAC_EXTRACTED := $(BUILD)/extracted/cdac_half.spice
 DAC_REDUCED := $(BUILD)/extracted/cdac_half_reduced.spice
 
-# The layout scripts need the klayout module and the kit's PCells.
+# The layout scripts need the klayout module and the kit's PCells. The
+# PCell library writes and removes /tmp/via_stack_code_pre.py as it
+# loads, so two drawings at once (the sign-off's fault builds run side
+# by side) broke one of them. They take turns on a lock beside it.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+PCELL_LOCK := flock /tmp/sg13g2-pcell.lock
 
 .PHONY: all cosim venv convert convert-mc cal-mc model comp-layout dac-layout pex pex-fingers crossings plots datasheet test pytest signoff clean
 
@@ -59,7 +63,7 @@ venv: $(PYTHON)
 $(LAYOUT): layout/comparator.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: set KLAYOUT_PYTHON or PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
 	mkdir -p $(dir $@)
-	$(KLAYOUT_PYTHON) layout/comparator.py $@
+	$(PCELL_LOCK) $(KLAYOUT_PYTHON) layout/comparator.py $@
 
 # Magic's extraction, matched against the schematic by signoff, then
 # with its parallel fingers merged: the netlist that every bench holding
@@ -76,7 +80,7 @@ $(REDUCED) $(FINGERS) &: $(LAYOUT) layout/reduce.py circuits/comparator.sp circu
 $(DAC_LAYOUT): layout/cdac_half.py layout/dac_switch.py circuits/cdac_half.sp circuits/dac_switch.sp
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: set KLAYOUT_PYTHON or PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
 	mkdir -p $(dir $@)
-	$(KLAYOUT_PYTHON) layout/cdac_half.py $@
+	$(PCELL_LOCK) $(KLAYOUT_PYTHON) layout/cdac_half.py $@
 
 $(DAC_REDUCED): $(DAC_LAYOUT) layout/reduce.py circuits/cdac_half.sp circuits/dac_switch.sp
 	signoff extract -D dac_netlist= $(DAC_CONFIG) cdac_half
