@@ -40,29 +40,33 @@ decisions, and power_gate parks every analog block while pd is high.
 ## 2. Results
 
 The table gives the figures of the specification's rows and of the
-project's own design rows. Figures of the comparator rows (offset,
-resolve, noise, trim) come from its extracted layout, SNDR, ENOB, DNL
-and INL from the model fitted to each corner's block runs, the logic
-and flow rows from the RTL and the routed controller, and every other
-figure from the schematic (transistors, with estimated wire and plate
-loads) holding the extracted comparator. Each was printed by the
-clean-clone CI run of `signoff run signoff/cisar.toml` on 2026-12-23
-(commit 0724252, verdict SIGNOFF PASS) from the bench named in the last
-column, and resolve_1mv also by `signoff run signoff/comparator.toml`
-(SIGNOFF PASS). The datasheet (doc/datasheet.md) holds every row.
+project's own design rows. The comparator and the DAC half are drawn,
+and every bench that holds them simulates their extractions: the
+comparator rows (offset, resolve, noise, trim) the comparator's, and
+the converter, DAC and power rows both, beside the schematics of the
+other blocks. SNDR, ENOB, DNL and INL come from the model fitted to each
+corner's block runs on the same extractions, and the logic and flow
+rows from the RTL and the routed controller. Each was printed by the
+clean-clone CI run of `.ci/run` on 2026-12-24 (commit 6200416) by
+`signoff run signoff/cisar.toml` (SIGNOFF PASS) from the bench named in
+the last column, and dac_top_plate_parasitic and dac_bridge_weight by
+`signoff run signoff/cdac_half.toml`, whose figures were met and whose
+verdict failed on one fault build (doc/notes/pcell-temp-file.md). The
+datasheet (doc/datasheet.md) holds every row.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| function_typical, function_corners (worst code error) | ≤ 3 % FS | 1.37 % FS | 1.17 % FS | 1.47 % FS | convert |
-| dc_linearity (distance from the best-fit line) | ≤ 3 LSB | 0.40 LSB | 0.00 LSB | 0.30 LSB | convert |
+| function_typical, function_corners (worst code error) | ≤ 3 % FS | 1.46 % FS | 1.27 % FS | 1.56 % FS | convert |
+| dc_linearity (distance from the best-fit line) | ≤ 3 LSB | 0.40 LSB | 0.30 LSB | 0.00 LSB | convert |
 | midscale_error | ±2 LSB | 0.00 LSB | 0.00 LSB | 0.00 LSB | convert |
-| midscale_error_mismatch, dc_linearity_mismatch, 2 samples | ±2 LSB, ≤ 3 LSB | | 0.00, 0.00 LSB | 0.00, 0.40 LSB | convert |
+| midscale_error_mismatch, dc_linearity_mismatch, 2 samples | ±2 LSB, ≤ 3 LSB | | 0.00, 0.40 LSB | 0.00, 0.00 LSB | convert |
+| trim_code_implied (final trim code less the code implied by the trip point at code 32), 2 samples | ±2 steps | | -0.30 and +0.55 | -0.13 and -0.11 | convert |
 | model_agreement (model's codes against the transistors') | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | convert |
-| sndr_nyquist, model (stretch 58 dB) | ≥ 56 dB | 59.9 dB | 60.5 dB | 57.8 dB | model |
-| enob, dnl, inl, model, reported only | none | 9.66, 0.41, 0.56 LSB | 9.76, 0.37, 0.42 LSB | 9.31, 0.42, 0.89 LSB | model |
-| gain_error, reported only | none | 3.04 % | 2.68 % | 3.35 % | convert |
+| sndr_nyquist, model (stretch 58 dB) | ≥ 56 dB | 59.1 dB | 59.7 dB | 57.2 dB | model |
+| enob, dnl, inl, model, reported only | none | 9.52, 0.33, 0.57 LSB | 9.63, 0.32, 0.45 LSB | 9.21, 0.35, 0.84 LSB | model |
+| gain_error, reported only | none | 3.26 % | 2.90 % | 3.57 % | convert |
 | wake_to_first_code | ≤ 4 us | 2.84 us | 2.84 us | 2.84 us | convert |
-| analog_power, at tt | ≤ 30 uW | 11.40 uW | | | convert |
+| analog_power, at tt | ≤ 30 uW | 11.95 uW | | | convert |
 | powerdown_current, at ff | ≤ 5 uA | | | 2.00 uA | powerdown |
 | resolve_1mv, at ss, extracted | ≤ 5 ns | | 3.669 ns | | resolve |
 | resolve_margin, at ss, extracted | ≤ 4 ns | | 3.669 ns | | resolve |
@@ -76,31 +80,32 @@ column, and resolve_1mv also by `signoff run signoff/comparator.toml`
 | trim_reach_slow, sigma of offset before trim over reach, 30 samples | ≤ 0.2222 (4.5 sigma) at ss | | 0.190 (5.27 sigma) | | trim_mismatch |
 | trim_carry_mismatch, 31 to 32 carry, 30 samples | 0.5 to 1.5 steps | | 0.68 to 1.26 | 0.68 to 1.16 | trim_mismatch |
 | calibration_shift | 0.7 to 0.8 steps | 0.76 | 0.73 | 0.76 | trim_sweep |
-| dac_top_plate_parasitic | ≤ 4 % of Ctot | 3.26 % | 2.97 % | 3.62 % | dac_step |
+| dac_top_plate_parasitic, extracted DAC | ≤ 4 % of Ctot | 3.51 % | 3.21 % | 3.88 % | dac_step (signoff/cdac_half.toml) |
+| dac_bridge_weight, extracted DAC | ±1 % | -0.19 % | -0.06 % | -0.36 % | dac_step (signoff/cdac_half.toml) |
 | bootstrap_gate_drain | ≤ 1.65 V | 1.43 V | 1.33 V | 1.54 V | bootstrap |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | | logic |
 | flow_violations | 0 | 0 | | | flow |
 | setup and hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | slow 10.46 and 0.47 ns, fast 11.58 and 0.20 ns | | | flow |
 
 The nominal converter trims its drawn comparator to code 33 at every
-corner and gives 51, 281, 512, 743 and 974 at typical for the centres
+corner and gives 50, 281, 512, 744 and 975 at typical for the centres
 of codes 64, 288, 512, 736 and 960. The model gives the same codes but
-two at typical (282 and 973), and differs by one code at ss (code 64)
-and at ff (code 960). The mismatch samples of convert reached trim
-codes 39 and 44 at ss and 37 and 39 at ff, and gave the nominal codes
-but one code at 64 at ff. The model's wake trim over 1000 seeded wakes
-leaves a residual offset of at most 0.33, 0.27 and 0.45 mV at tt, ss and
-ff with the majority vote, and 0.49, 0.27 and 0.77 mV without it. The
-trim reaches 15.2 mV on average at ss (mean of the 30 samples), against
-a whole-comparator offset sigma of 2.88 mV there, so each sample's
-offset over its own reach spreads with a sigma of 0.190. The comparator
-is drawn in 3588 um² and the routed controller holds 396 cells in
-6773 um². Against the release before the comparator was resized
-(note "Comparator offset budget"), the resized comparator raises the
-analog power at typical from 6.42 to 11.40 uW, its input capacitance
-from about 15 to 21 fF (top-plate parasitic from 2.81 to 3.26 % at
-typical) and the gain error with it. Every row is met at the six
-corner crossings (doc/crossings.rst).
+two at typical (743 and 974), and differs by one code at ss and at ff.
+The mismatch samples of convert reached trim codes 44 and 32 at ss and
+39 and 32 at ff, each within 0.55 steps of the code that its trip point
+at code 32 implies; a search held at code 32 misses that row by 4 to
+12 steps (doc/design_review.rst, section 7). The drawn DAC half
+measures 263.4 x 62.2 um (16,376 um², two in the macro) and the
+comparator 3588 um²; the routed controller holds 396 cells in
+6773 um². Against the schematic DAC with estimated loads, the drawn
+half raises the top-plate parasitic from 3.26 to 3.51 % of Ctot at
+typical and the gain error with it, brings the bridge weight error from
+-0.83 to -0.19 % and the model's DNL from 0.41 to 0.33 LSB, and lowers
+its SNDR by 0.6 to 0.8 dB (the datasheet's section 4 gives the whole
+comparison). Every row is met at the six corner crossings
+(doc/crossings.rst), where the model's codes differ from the
+transistors' by 2 LSB at ff_hot_low, a crossing that model_agreement
+does not bind.
 
 ## 3. Use
 
@@ -112,7 +117,7 @@ make test               # what CI runs: pytest, signoff run on every configurati
 ```
 
 `make convert` takes about 15 minutes of CPU: in the CI run of commit
-0724252 its transient at tt took 832 s and the model's block runs 100 s
+6200416 its transient at tt took 734 s and the model's block runs 145 s
 more, with eight runs side by side. `make convert CORNER=ss VDD=1.08
 TEMP=-40` runs another corner.
 The other targets are listed in the following table.
@@ -126,7 +131,7 @@ The other targets are listed in the following table.
 | `make model CORNER=ss` | the model's block runs at that corner, then SNDR, ENOB, DNL and INL of the model, its gain terms and its wake trim with and without the vote |
 | `make datasheet` | doc/datasheet.md and its plots from the figures and records that `make test` leaves |
 | `make cal-mc CORNER=ff TEMP=125` | the 30-sample calibrate set, with the offset before and after trim; SAMPLES, SEED (another draw than CI's), CAL_OUT and CAL_CORES set its size, draw, folder and cores |
-| `make convert-mc MC_SAMPLES=8` | the whole converter with mismatch at ss and ff, outside CI |
+| `make convert-mc MC_SAMPLES=8 MC_CORES=4` | the whole converter with mismatch at ss and ff, with its trip-point probes, outside CI; MC_OUT sets its folder |
 | `make crossings` | every block bench at the six corner crossings (doc/crossings.rst), outside CI |
 | `make plots` | the datasheet's plots alone |
 
@@ -145,10 +150,12 @@ dac_top_plate_parasitic on each cell alone.
 
 `.ci/run` installs what is missing, builds, and runs `make test`'s steps,
 then prints the CPU seconds of each bench and its wall time. On a clean
-clone with an empty HOME it took 28 minutes 10 seconds on 8 cores
-(2026-12-23, commit 0724252), 13,531 seconds of ngspice analysis in
-all; convert took 6297 s in 16 runs, calibrate 2618 s in 90 (29.1 s a
-sample), trim_mismatch 1610 s in 60, model 1136 s, trim_sweep 974 s.
+clone with an empty HOME the run of commit 6200416 took 1915 s
+(31 minutes 55 seconds) on 8 cores, over the 30 minutes aimed at:
+convert took 7365 s of CPU in 16 runs (transients of 702 to 1292 s),
+calibrate 3527 s in 90, trim_mismatch 1856 s in 60, trim_sweep 1147 s,
+model 834 s and the DAC's dac_step 731 s in 3
+(doc/notes/convert-run-time.md).
 
 The project needs ngspice 45 with the kit's OSDI models, Verilator
 (through `ngspice vlnggen`, and for the controller's testbench), Icarus
