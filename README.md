@@ -150,12 +150,14 @@ dac_top_plate_parasitic on each cell alone.
 
 `.ci/run` installs what is missing, builds, and runs `make test`'s steps,
 then prints the CPU seconds of each bench and its wall time. On a clean
-clone with an empty HOME the run of commit 6200416 took 1915 s
-(31 minutes 55 seconds) on 8 cores, over the 30 minutes aimed at:
-convert took 7365 s of CPU in 16 runs (transients of 702 to 1292 s),
-calibrate 3527 s in 90, trim_mismatch 1856 s in 60, trim_sweep 1147 s,
-model 834 s and the DAC's dac_step 731 s in 3
-(doc/notes/convert-run-time.md).
+clone with an empty HOME the run of commit 6066560 ended with all three
+configurations SIGNOFF PASS in 1869 s (31 minutes 9 seconds) on
+8 cores, over the 30 minutes aimed at: convert took 7232 s of CPU in
+16 runs, calibrate 3258 s in 90, trim_mismatch 1827 s in 60,
+trim_sweep 1032 s, model 803 s and dac_step 1197 s in 6 (the DAC's
+configuration with its fault runs) (doc/notes/convert-run-time.md).
+The figures of section 2 are those of the run of 6200416, whose
+designs and benches are the same.
 
 The project needs ngspice 45 with the kit's OSDI models, Verilator
 (through `ngspice vlnggen`, and for the controller's testbench), Icarus

@@ -2,7 +2,7 @@
 
 # cisar datasheet
 
-Figures of the sign-off run of 2026-12-23 at commit 0724252 (`signoff run signoff/cisar.toml`, verdict PASS, and `signoff run signoff/comparator.toml`, verdict PASS).
+Figures of the sign-off run of 2026-12-24 at commit 6066560 (`signoff run signoff/cisar.toml`, verdict PASS, and `signoff run signoff/comparator.toml`, verdict PASS, and `signoff run signoff/cdac_half.toml`, verdict PASS).
 
 ## 1. Description
 
@@ -57,15 +57,15 @@ The table gives each row of the specification at the typical corner (1.2 V, 27 C
 |---|---|---|---|---|---|---|---|
 | comparator input offset after the power-up trim, magnitude, extracted comparator with mismatch (offset_after_cal) | ≤ 1.5 | mV | 0.623 (30 samples) |  |  | schematic, extracted comparator | calibrate |
 | strobe to valid decision for a 1 mV differential input, extracted comparator (resolve_1mv) | ≤ 5 | ns |  | 3.67 |  | extracted | resolve |
-| power-down release to first valid code, calibration included, transistors (wake_to_first_code) | ≤ 4 | us | 2.84 | 2.84 | 2.84 | schematic, extracted comparator | convert |
-| largest distance of the five DC codes from their best-fit line, after calibration, transistors (dc_linearity) | ≤ 3 | LSB | 0.4 | 0.00 | 0.303 | schematic, extracted comparator | convert |
-| mid-scale code minus its ideal code, after calibration, transistors (midscale_error) | -2 to 2 | LSB | 0.00 | 0.00 | 0.00 | schematic, extracted comparator | convert |
-| SNDR with an input near Nyquist, behavioural model fitted to this corner's block runs (sndr_nyquist) | ≥ 56 | dB | 59.9 | 60.5 | 57.8 | model | model |
-| analog supply power converting at 1 MS/s, transistors (analog_power) | ≤ 30 | uW | 11.4 |  |  | schematic, extracted comparator | convert |
-| analog supply current in power-down with the clock stopped, from a transient, transistors (powerdown_current) | ≤ 5 | uA |  |  | 2 | schematic, extracted comparator | powerdown |
-| largest difference between the model's and the transistors' five DC codes (model_agreement) | ≤ 1 | LSB | 1 | 1 | 1 | schematic, extracted comparator | convert |
-| largest code error from ideal, transistors (function_typical) | ≤ 3 | % FS | 1.37 |  |  | schematic, extracted comparator | convert |
-| largest code error from ideal, transistors (function_corners) | ≤ 3 | % FS | 1.37 | 1.17 | 1.47 | schematic, extracted comparator | convert |
+| power-down release to first valid code, calibration included, transistors (wake_to_first_code) | ≤ 4 | us | 2.84 | 2.84 | 2.84 | schematic, extracted DAC and comparator | convert |
+| largest distance of the five DC codes from their best-fit line, after calibration, transistors (dc_linearity) | ≤ 3 | LSB | 0.4 | 0.3 | 0.00 | schematic, extracted DAC and comparator | convert |
+| mid-scale code minus its ideal code, after calibration, transistors (midscale_error) | -2 to 2 | LSB | 0.00 | 0.00 | 0.00 | schematic, extracted DAC and comparator | convert |
+| SNDR with an input near Nyquist, behavioural model fitted to this corner's block runs (sndr_nyquist) | ≥ 56 | dB | 59.1 | 59.7 | 57.2 | model | model |
+| analog supply power converting at 1 MS/s, transistors (analog_power) | ≤ 30 | uW | 12 |  |  | schematic, extracted DAC and comparator | convert |
+| analog supply current in power-down with the clock stopped, from a transient, transistors (powerdown_current) | ≤ 5 | uA |  |  | 2 | schematic, extracted DAC and comparator | powerdown |
+| largest difference between the model's and the transistors' five DC codes (model_agreement) | ≤ 1 | LSB | 1 | 1 | 1 | schematic, extracted DAC and comparator | convert |
+| largest code error from ideal, transistors (function_typical) | ≤ 3 | % FS | 1.46 |  |  | schematic, extracted DAC and comparator | convert |
+| largest code error from ideal, transistors (function_corners) | ≤ 3 | % FS | 1.46 | 1.27 | 1.56 | schematic, extracted DAC and comparator | convert |
 | self-checking controller bench against its reference model, every test (logic_bench) | ≤ 0 |  | 0 |  |  | RTL | logic |
 | outputs left unknown after reset in Icarus (logic_reset) | ≤ 0 |  | 0 |  |  | RTL | logic |
 | routing violations after the kit's stock OpenROAD flow (flow_violations) | ≤ 0 |  | 0 |  |  | routed layout | flow |
@@ -74,13 +74,13 @@ The table gives each row of the specification at the typical corner (1.2 V, 27 C
 | setup_slack_fast | ≥ 0 | ns | 11.6 |  |  | routed layout | flow |
 | hold_slack_fast | ≥ 0 | ns | 0.196 |  |  | routed layout | flow |
 | estimate from .noise at the preamp's integration point, not a periodic noise analysis (comparator_noise) | ≤ 0.4 (stretch) | mV rms | 0.111 | 0.078 | 0.166 | extracted, .noise estimate | noise |
-| SNDR with an input near Nyquist, behavioural model (sndr_stretch) | ≥ 58 (stretch) | dB | 59.9 | 60.5 | 57.8 | model | model |
+| SNDR with an input near Nyquist, behavioural model (sndr_stretch) | ≥ 58 (stretch) | dB | 59.1 | 59.7 | 57.2 | model | model |
 | comparator offset at the mid trim code, magnitude (offset_before_trim) | reported | mV | 7.58 (30 samples) |  |  | schematic, extracted comparator | calibrate |
-| slope of the best-fit line against ideal, transistors (gain_error) | reported | % | 3.04 | 2.68 | 3.35 | schematic, extracted comparator | convert |
-| largest DNL, behavioural model (dnl) | reported | LSB | 0.41 | 0.372 | 0.424 | model | model |
-| mid-scale code minus its ideal code after the wake trim, whole converter with mismatch, transistors (midscale_error_mismatch) | -2 to 2 | LSB |  | 0.00 (2 samples) | 0.00 (2 samples) | schematic, extracted comparator | convert |
-| largest distance of the five DC codes from their best-fit line, whole converter with mismatch, transistors (dc_linearity_mismatch) | ≤ 3 | LSB |  | 0.00 (2 samples) | 0.4 (2 samples) | schematic, extracted comparator | convert |
-| top-plate parasitic of a DAC half, so that a -0.5 dBFS sine never clips (dac_top_plate_parasitic) | ≤ 4 | % of Ctot | 3.26 | 2.97 | 3.62 | schematic | dac_step |
+| slope of the best-fit line against ideal, transistors (gain_error) | reported | % | 3.26 | 2.9 | 3.57 | schematic, extracted DAC and comparator | convert |
+| largest DNL, behavioural model (dnl) | reported | LSB | 0.332 | 0.317 | 0.354 | model | model |
+| mid-scale code minus its ideal code after the wake trim, whole converter with mismatch, transistors (midscale_error_mismatch) | -2 to 2 | LSB |  | 0.00 (2 samples) | 0.00 (2 samples) | schematic, extracted DAC and comparator | convert |
+| largest distance of the five DC codes from their best-fit line, whole converter with mismatch, transistors (dc_linearity_mismatch) | ≤ 3 | LSB |  | 0.4 (2 samples) | 0.00 (2 samples) | schematic, extracted DAC and comparator | convert |
+| final trim code less the code that the trip point at code 32 implies, whole converter with mismatch, transistors (trim_code_implied) | -2 to 2 | steps |  | 0.549 (2 samples) | -0.127 (2 samples) | schematic, extracted DAC and comparator | convert |
 | nominal trim step, extracted comparator (trim_step_fast) | ≤ 1.6 | mV |  |  | 1.22 | extracted | trim_sweep |
 | largest adjacent trim step over the nominal step, nominal comparator (trim_step_ratio) | ≤ 1.5 |  | 1.06 | 1.06 | 1.07 | extracted | trim_sweep |
 | sigma of the offset before trim over the trim reach, at most 1/4.5, extracted comparator with mismatch (trim_reach_slow) | ≤ 0.2222 |  |  | 0.19 |  | extracted | trim_mismatch |
@@ -92,13 +92,33 @@ The table gives each row of the specification at the typical corner (1.2 V, 27 C
 | comparator offset after the wake trim with 20 % margin, magnitude, extracted comparator with mismatch (offset_after_cal_margin) | ≤ 1.2 | mV | 0.623 (30 samples) | 0.374 (30 samples) | 0.933 (30 samples) | schematic, extracted comparator | calibrate |
 | strobe to valid decision for a 1 mV differential input with 20 % margin, extracted comparator (resolve_margin) | ≤ 4 | ns |  | 3.67 |  | extracted | resolve |
 | trim code that the wake search reached (trim_code_in_range) | 1 to 62 |  | 40 (30 samples) | 18 (30 samples) | 38 (30 samples) | schematic, extracted comparator | calibrate |
-| effective bits near Nyquist, behavioural model (enob) | reported | bits | 9.66 | 9.76 | 9.31 | model | model |
-| largest INL, behavioural model (inl) | reported | LSB | 0.562 | 0.417 | 0.89 | model | model |
-| power drawn from vref converting at 1 MS/s, transistors (reference_power) | reported | uW | 0.604 |  |  | schematic, extracted comparator | convert |
+| effective bits near Nyquist, behavioural model (enob) | reported | bits | 9.52 | 9.63 | 9.21 | model | model |
+| largest INL, behavioural model (inl) | reported | LSB | 0.566 | 0.446 | 0.843 | model | model |
+| power drawn from vref converting at 1 MS/s, transistors (reference_power) | reported | uW | 0.75 |  |  | schematic, extracted DAC and comparator | convert |
 | standard cells of the routed controller (controller_cells) | reported |  | 396 |  |  | routed layout | flow |
 | standard-cell area of the routed controller (controller_area) | reported | um2 | 6773.2 |  |  | routed layout | flow |
 
 The comparator alone, extracted, resolves a 1 mV input in 3.67 ns at the slow corner (`signoff run signoff/comparator.toml`).
+
+The DAC half is drawn and every bench that holds it simulates its extraction. The following table sets its figures against those of its schematic with estimated plate and wire loads (the clean-clone CI run of commit 0724252, doc/dac_schematic.csv). The comparator is extracted in both.
+
+| Figure | Unit | tt schematic | tt drawn | ss schematic | ss drawn | ff schematic | ff drawn |
+|---|---|---|---|---|---|---|---|
+| top-plate parasitic | % of Ctot | 3.26 | 3.51 | 2.97 | 3.21 | 3.62 | 3.88 |
+| bridge weight error | % | -0.825 | -0.193 | -0.757 | -0.0608 | -0.918 | -0.362 |
+| gain error | % | 3.04 | 3.26 | 2.68 | 2.9 | 3.35 | 3.57 |
+| DNL, model | LSB | 0.41 | 0.332 | 0.372 | 0.317 | 0.424 | 0.354 |
+| INL, model | LSB | 0.562 | 0.566 | 0.417 | 0.446 | 0.89 | 0.843 |
+| SNDR, model | dB | 59.9 | 59.1 | 60.5 | 59.7 | 57.8 | 57.2 |
+| ENOB, model | bits | 9.66 | 9.52 | 9.76 | 9.63 | 9.31 | 9.21 |
+| code for the centre of 64 |  | 51 | 50 | 52 | 51 | 49 | 48 |
+| code for the centre of 288 |  | 281 | 281 | 282 | 282 | 281 | 280 |
+| code for the centre of 512 |  | 512 | 512 | 512 | 512 | 512 | 512 |
+| code for the centre of 736 |  | 743 | 744 | 742 | 743 | 744 | 744 |
+| code for the centre of 960 |  | 974 | 975 | 972 | 973 | 975 | 976 |
+| model against transistors | LSB | 1 | 1 | 1 | 1 | 1 | 1 |
+
+The drawn half's top-plate parasitic (dac_top_plate_parasitic, at most 4 % of Ctot) is judged by `signoff run signoff/cdac_half.toml`: 3.51 % at tt, 3.21 % at ss, 3.88 % at ff.
 
 ## 5. Timing
 
@@ -115,7 +135,7 @@ The first code follows the release of pd after 2.84 us at typical, 2.84 us at ss
 
 ## 6. Power
 
-Converting at 1 MS/s, the analog supply draws 11.4 uW at typical (convert). In power-down with the clock stopped it draws 2 uA at the fast corner and 125 C (powerdown).
+Converting at 1 MS/s, the analog supply draws 12 uW at typical (convert). In power-down with the clock stopped it draws 2 uA at the fast corner and 125 C (powerdown).
 
 ## 7. Area
 
@@ -124,6 +144,7 @@ The areas below are reported, not bound.
 | Block | Area | Run |
 |---|---|---|
 | comparator with trim banks, drawn | 3588.1 um² | signoff/comparator.toml |
+| DAC half with its switches and decoupling, drawn (two in the macro) | 16376.3 um² | signoff/cdac_half.toml |
 | controller, routed (396 cells) | 6773.2 um² | flow |
 
 ## 8. Unmet rows
@@ -143,3 +164,4 @@ The plots are written by the scripts in doc/plots from the same run.
 ![wake to first code from the converter run at typical](plots/wake.png)
 ![comparator offset before and after the wake trim over the samples](plots/offset.png)
 ![comparator layout](plots/comparator_layout.png)
+![DAC half layout: decoupling capacitors, unit array and switch row](plots/cdac_half_layout.png)
