@@ -52,9 +52,10 @@ $(COSIM): rtl/cisar_cosim.v rtl/cisar_ctrl.sv
 	test -f $@
 
 # the same controller with the trip-point probe of the convert bench
-$(PROBE): benches/convert_probe.v rtl/cisar_ctrl.sv
+$(PROBE): benches/convert_probe.v rtl/cisar_cosim.v rtl/cisar_ctrl.sv
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
-	cd $(dir $@) && ngspice vlnggen $(abspath benches/convert_probe.v) $(abspath rtl/cisar_ctrl.sv) > vlnggen.log 2>&1 \
+	cd $(dir $@) && ngspice vlnggen $(abspath benches/convert_probe.v) $(abspath rtl/cisar_cosim.v) \
+	  $(abspath rtl/cisar_ctrl.sv) > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	test -f $@
 

@@ -143,6 +143,12 @@ cloadp    outp     0  20f   $ adc_bridge and route estimate
 cloadn    outn     0  5f    $ route estimate
 
 
+* This bench takes a relative tolerance of 3e-4 over the header's
+* 1e-4: against runs at 3e-5, its trip points moved about as far as
+* at 1e-4, by a step or two of its searches' last steps (note
+* "Sign-off run time on 8 cores").
+.options reltol=3e-4
+
 * The output SR latch holds its last decision through every reset, so
 * it has no state of its own at the operating point, and a mismatch
 * draw at ss, 1.32 V, -40 C failed every operating-point method there.
@@ -152,8 +158,11 @@ cloadn    outn     0  5f    $ route estimate
 set num_threads=1
 save v(acc) v(outp) v(strobe) v(probe) v(cal_done) v(vdda) v(level)
 + v(trim5_v) v(trim4_v) v(trim3_v) v(trim2_v) v(trim1_v) v(trim0_v)
-* tstop, which .control can't read as a parameter; steps of up to 1 ns
-tran 0.1n 3250n 0 1n
+* tstop, which .control can't read as a parameter; steps of up to
+* 0.5 ns. At this tolerance steps of up to 1 ns stopped sample 16 at
+* ss_cold_high on 'timestep too small' (note "Sign-off run time on 8
+* cores").
+tran 0.1n 3250n 0 0.5n
 
 * The record goes out on a 0.1 ns grid for the measurement script. The
 * trim code is read from the controller's outputs, at vddd.

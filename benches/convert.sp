@@ -152,11 +152,14 @@ ctrim0  trim0  0  10f
 .ic v(xdut.xsample_p.boot_top)=0 v(xdut.xsample_p.boot_bottom)=0
 +   v(xdut.xsample_n.boot_top)=0 v(xdut.xsample_n.boot_bottom)=0
 
-* This run alone takes a relative tolerance of 3e-4 over the header's
-* 1e-4. At tt and ss it gave the same codes, trim code and model codes
-* with 21 % less CPU, and analog power within 0.8 % (note "Converter
-* run time on the drawn DAC"); the offset benches keep 1e-4.
-.options reltol=3e-4
+* This run takes a relative tolerance of 5e-4 over the header's 1e-4.
+* 3e-4 gave the same codes, trim code and model codes as 1e-4 with 21 %
+* less CPU (note "Converter run time on the drawn DAC"); 5e-4 then gave
+* the same codes and trim codes in the seven runs of CI, trip points
+* within 12 uV and analog power within 0.5 %, with 10 % fewer Newton
+* iterations. 1e-3 stopped a mismatch sample at ss on 'timestep too
+* small' (note "Sign-off run time on 8 cores").
+.options reltol=5e-4
 
 .control
 set num_threads=1

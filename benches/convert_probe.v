@@ -2,8 +2,8 @@
 // convert_probe.v  controller, then trip-point probes at codes 32, 48
 // ------------------------------------------------------------------
 
-// The ports and vector order are those of rtl/cisar_cosim.v, so the top
-// level's d_cosim instance takes either library.
+// It wraps rtl/cisar_cosim.v and keeps its ports and vector order, so
+// the top level's d_cosim instance takes either library.
 
 `timescale 1ns/1ps
 
@@ -25,36 +25,21 @@ module convert_probe (
     // Controller
     // ------------------------------------------------------------------
 
-    wire [8:0] set;
-    wire [8:0] dir;
-    wire [5:0] trim;
-    wire [9:0] data;
-    wire       track;
-    wire       reset;
-    wire       strobe;
-    wire       cal;
-    wire       valid;
-    wire       cal_done;
+    // the controller as the top level simulates it, held in reset
+    // through the probe
+    reg         ran;
+    reg         probing;
+    wire [21:0] ctrl_analog;
+    wire [17:0] ctrl_pins;
 
-    reg        ran;
-    reg        probing;
-
-    cisar_ctrl controller (
-        .clk      (clk),
-        .rst_n    (rst_n & ~probing),
-        .pd       (pd),
-        .comp     (comp),
-        .set      (set),
-        .dir      (dir),
-        .track    (track),
-        .reset    (reset),
-        .strobe   (strobe),
-        .cal      (cal),
-        .trim     (trim),
-        .data     (data),
-        .valid    (valid),
-        .cal_done (cal_done)
+    cisar_cosim controller (
+        .inputs ({clk, rst_n & ~probing, pd, comp}),
+        .analog (ctrl_analog),
+        .pins   (ctrl_pins)
     );
+
+    wire [5:0] trim     = ctrl_pins[17:12];
+    wire       cal_done = ctrl_pins[0];
 
     // ------------------------------------------------------------------
     // Probe sequence
@@ -106,9 +91,8 @@ module convert_probe (
 
     // Through the probe: track high and reset low, so the comparator sees
     // the pins, every DAC bottom plate at vcm and cal low.
-    assign analog = probing ? {9'd0, 9'd0, 1'b1, 1'b0, probe_strobe, 1'b0}
-                            : {set, dir, track, reset, strobe, cal};
+    assign analog = probing ? {9'd0, 9'd0, 1'b1, 1'b0, probe_strobe, 1'b0} : ctrl_analog;
 
-    assign pins = {probing ? probe_trim : trim, data, valid, cal_done};
+    assign pins = {probing ? probe_trim : trim, ctrl_pins[11:0]};
 
 endmodule

@@ -32,29 +32,41 @@ rvrefn vrefn     0     100
 * Controls
 * ------------------------------------------------------------------
 
-vpd    pd_src    0  pwl(0 {vdd} 200n {vdd} 201n 0)
+* Each control is a pulse of period tconv, high for width from delay
+* on, with edges of tedge. The edges carry a corner every quarter of
+* tedge, so that the transient takes short steps there, where the
+* switches' break-before-make loops regenerate, and steps of up to 1 ns
+* elsewhere (see the run below).
+.subckt dac_control out delay=0 width=1u
+vout out 0 pwl(0 0 {tedge/4} {vdd/4} {tedge/2} {vdd/2} {3*tedge/4} {3*vdd/4} {tedge} {vdd}
++ {width} {vdd} {width + tedge/4} {3*vdd/4} {width + tedge/2} {vdd/2}
++ {width + 3*tedge/4} {vdd/4} {width + tedge} 0 {tconv} 0) r=0 td={delay}
+.ends
+
+vpd    pd_src    0  pwl(0 {vdd} 200n {vdd} {200n + tedge/4} {3*vdd/4} {200n + tedge/2} {vdd/2}
++                    {200n + 3*tedge/4} {vdd/4} {200n + tedge} 0)
 rpd    pd_src    pd    1k
-vreset reset_src 0  pulse(0 {vdd} {tstart} {tedge} {tedge} {tcycle - tedge} {tconv})
+xreset reset_src dac_control delay={tstart} width={tcycle}
 rreset reset_src reset 1k
 
 * set rises in its bit cycle and falls with the next reset
-vset8  set8_src  0  pulse(0 {vdd} {tstart + 5*tcycle} {tedge} {tedge} {tconv - 5*tcycle - tedge} {tconv})
+xset8  set8_src  dac_control delay={tstart + 5*tcycle} width={tconv - 5*tcycle}
 rset8  set8_src  set8  1k
-vset7  set7_src  0  pulse(0 {vdd} {tstart + 6*tcycle} {tedge} {tedge} {tconv - 6*tcycle - tedge} {tconv})
+xset7  set7_src  dac_control delay={tstart + 6*tcycle} width={tconv - 6*tcycle}
 rset7  set7_src  set7  1k
-vset6  set6_src  0  pulse(0 {vdd} {tstart + 7*tcycle} {tedge} {tedge} {tconv - 7*tcycle - tedge} {tconv})
+xset6  set6_src  dac_control delay={tstart + 7*tcycle} width={tconv - 7*tcycle}
 rset6  set6_src  set6  1k
-vset5  set5_src  0  pulse(0 {vdd} {tstart + 8*tcycle} {tedge} {tedge} {tconv - 8*tcycle - tedge} {tconv})
+xset5  set5_src  dac_control delay={tstart + 8*tcycle} width={tconv - 8*tcycle}
 rset5  set5_src  set5  1k
-vset4  set4_src  0  pulse(0 {vdd} {tstart + 9*tcycle} {tedge} {tedge} {tconv - 9*tcycle - tedge} {tconv})
+xset4  set4_src  dac_control delay={tstart + 9*tcycle} width={tconv - 9*tcycle}
 rset4  set4_src  set4  1k
-vset3  set3_src  0  pulse(0 {vdd} {tstart + 10*tcycle} {tedge} {tedge} {tconv - 10*tcycle - tedge} {tconv})
+xset3  set3_src  dac_control delay={tstart + 10*tcycle} width={tconv - 10*tcycle}
 rset3  set3_src  set3  1k
-vset2  set2_src  0  pulse(0 {vdd} {tstart + 11*tcycle} {tedge} {tedge} {tconv - 11*tcycle - tedge} {tconv})
+xset2  set2_src  dac_control delay={tstart + 11*tcycle} width={tconv - 11*tcycle}
 rset2  set2_src  set2  1k
-vset1  set1_src  0  pulse(0 {vdd} {tstart + 12*tcycle} {tedge} {tedge} {tconv - 12*tcycle - tedge} {tconv})
+xset1  set1_src  dac_control delay={tstart + 12*tcycle} width={tconv - 12*tcycle}
 rset1  set1_src  set1  1k
-vset0  set0_src  0  pulse(0 {vdd} {tstart + 13*tcycle} {tedge} {tedge} {tconv - 13*tcycle - tedge} {tconv})
+xset0  set0_src  dac_control delay={tstart + 13*tcycle} width={tconv - 13*tcycle}
 rset0  set0_src  set0  1k
 
 * The P half converges from below (bit 8 to vrefn, the rest to vref)
@@ -121,11 +133,14 @@ cbootn topn 0 10f
 .control
 set num_threads=1
 save v(topp) v(topn) v(vdda_src) v(vref_src) i(vvdda) i(vvref)
-* Steps of up to 0.25 ns. With 0.5 ns ngspice stopped on 'timestep too
-* small' 0.4 ns into a set edge at ss_cold_high and tt_hot, where the
-* break-before-make loops of the switches regenerate (note "Calibrate
-* stop at a comparator decision").
-tran 0.1n 2.35u 0 0.25n
+* Steps of up to 1 ns, and short ones on the controls' edges through
+* their corners. A limit of 0.5 ns on every step had stopped on
+* 'timestep too small' 0.4 ns into a set edge at ss_cold_high on the
+* schematic DAC, where the break-before-make loops of the switches
+* regenerate (note "Calibrate stop at a comparator decision"); a limit
+* of 0.25 ns took twice the Newton iterations of this run for the same
+* steps (note "Sign-off run time on 8 cores").
+tran 0.1n 2.35u 0 1n
 
 * charge drawn from vdda and vref, and the differential top plate, on
 * a 0.1 ns grid

@@ -103,8 +103,10 @@ cloadn    outn     0  20f
 set num_threads=1
 save v(acc) v(outp)
 let stop = searches * search
-* Steps of up to 0.2 ns, as in the other benches that strobe the
-* comparator near its trip point.
+* Steps of up to 0.2 ns, as in the trim sweep, whose steps the model's
+* trim curve follows. trim_mismatch and calibrate take 1 ns (note
+* "Sign-off run time on 8 cores"); the model's codes and model_agreement
+* rest on this run, so it keeps its settings.
 tran 0.5n $&stop 0 0.2n
 
 * ------------------------------------------------------------------

@@ -98,6 +98,12 @@ cloadp    outp     0  20f
 cloadn    outn     0  20f
 
 
+* This bench takes a relative tolerance of 3e-4 over the header's
+* 1e-4: against runs at 3e-5, its trip points moved about as far as
+* at 1e-4, by a step or two of its searches' last steps (note
+* "Sign-off run time on 8 cores").
+.options reltol=3e-4
+
 * The output SR latch holds its last decision through every reset, so
 * it has no state of its own at the operating point, and a mismatch
 * draw at ss, 1.32 V, -40 C failed every operating-point method there.
@@ -106,8 +112,12 @@ cloadn    outn     0  20f
 .control
 set num_threads=1
 save v(acc) v(outp) v(side)
-* steps of up to 0.2 ns, as in the nominal trim sweep
-tran 0.5n 1948n 0 0.2n
+* Steps of up to 0.5 ns. Against runs at a relative tolerance of 3e-5
+* and steps of up to 0.1 ns, the trip points moved as far at 1e-4 with
+* steps of up to 0.2 ns. Steps of up to 1 ns stopped sample 29 at
+* ss_cold_high on 'timestep too small' (note "Sign-off run time on 8
+* cores").
+tran 0.5n 1948n 0 0.5n
 
 * ------------------------------------------------------------------
 * Trip points, offset, reach and carry

@@ -41,3 +41,7 @@ in the nominal runs and ran dac_step in both configurations, took
 trim_mismatch's 60, each run slowed by the seven others beside it.
 dac_top_plate_parasitic is since judged only in signoff/cdac_half.toml,
 on the same extraction.
+
+The converter bench has since moved to 5e-4, and calibrate,
+trim_mismatch and dac_step to looser settings as well (note "Sign-off
+run time on 8 cores").
