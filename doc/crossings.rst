@@ -80,9 +80,7 @@ Once the DAC half was drawn, the two benches that hold it and feed rows
 here were run again on its extraction, at commit 3e6447a on 2026-12-24
 from 03:49 to 04:10 UTC: ``signoff sim crossings/crossings.toml convert
 -j 6`` and ``signoff sim crossings/crossings.toml dac_step -j 2``, side
-by side. The convert and dac_step rows of section 3 come from that run,
-and every other row from the first. powerdown, which also holds the DAC,
-was not run again.
+by side. powerdown, which also holds the DAC, was not run again then.
 
 Every run ended, and every row was met at every crossing. The verdict
 was SIGNOFF FAIL for one item alone: the pending row of the trim reach
@@ -91,9 +89,24 @@ out of signoff/pending. In that run trim_carry_mismatch, whose row
 named no crossing, ran its 30 samples at tt_cold alone. The row now
 names all six crossings, and ``signoff sim crossings/crossings.toml
 trim_mismatch -j 8`` ran it at each of them on the same commit with
-that change (23:13 to 23:23 UTC, 180 samples, all met); the figures
-marked † in section 3 come from that run, which also gave the same trim
-reach figures as the first.
+that change (23:13 to 23:23 UTC, 180 samples, all met), with the same
+trim reach figures as the first.
+
+The whole set was run again on 2026-12-24 from 08:06 to 08:27 UTC with
+``make crossings CROSSINGS_CORES=8``, with the benches of commit 2943d22
+(then in the working tree over f06e17d): the converter bench at a
+relative tolerance of 5e-4, dac_step with steps of up to 1 ns and
+corners on its control edges, and trim_mismatch at 3e-4 with steps of
+up to 1 ns (note "Sign-off run time on 8 cores"). Sample 29 of
+trim_mismatch at ss_cold_high stopped on 'timestep too small', so the
+verdict was SIGNOFF FAIL on the trim reach and carry rows; the bench
+went to steps of up to 0.5 ns, and ``signoff sim
+crossings/crossings.toml trim_mismatch --samples 30 -j 8`` then ran its
+180 samples (08:31 to 08:39 UTC, all met). Every other run ended and
+every other row was met. Section 3 gives these two runs, with the DAC's
+extraction in every bench that holds it, powerdown included. The
+converter's nominal runs no longer probe the trip points, so
+trim_code_error_steps is that of the run of 3e6447a.
 
 At ss_cold_high two samples of trim_mismatch (4 and 17) found their
 operating point only through ngspice's transient fallback, after gmin
@@ -164,12 +177,12 @@ of the samples (carry).
      - 2.84
    * - analog_power (uW), extracted DAC
      - ≤ 30
-     - 13.43
-     - 12.55
-     - 11.48
-     - 13.14
-     - 8.07
-     - 20.24
+     - 13.45
+     - 12.49
+     - 11.45
+     - 13.19
+     - 8.04
+     - 20.21
    * - model_error_lsb, not a row here (LSB), extracted DAC
      - ≤ 1 at the corners
      - 1
@@ -178,7 +191,7 @@ of the samples (carry).
      - 0
      - 1
      - 0
-   * - trim_code_error_steps, not a row here, extracted DAC
+   * - trim_code_error_steps, not a row here, extracted DAC (run of 3e6447a)
      - ±2 with mismatch
      - 0.51
      - 0.21
@@ -186,13 +199,13 @@ of the samples (carry).
      - 0.29
      - 0.46
      - 0.18
-   * - powerdown_current (uA)
+   * - powerdown_current (uA), extracted DAC
      - ≤ 5
-     - 0.0043
+     - 0.0042
      - 1.67
-     - 0.0087
+     - 0.0085
      - 0.38
-     - 0.0015
+     - 0.0014
      - 2.00
    * - resolve_1mv, resolve_margin (ns), extracted
      - ≤ 5, ≤ 4
@@ -228,20 +241,20 @@ of the samples (carry).
      - 1.07
    * - trim_reach_slow (sigma of offset over reach), 30 samples
      - ≤ 0.2222
-     - 0.175
+     - 0.176
      -
      - 0.138
      -
      - 0.190
      -
-   * - trim_carry_mismatch (steps), 30 samples†
+   * - trim_carry_mismatch (steps), 30 samples
      - 0.5 to 1.5
-     - 0.69 to 1.23
-     - 0.73 to 1.22
-     - 0.69 to 1.20
-     - 0.71 to 1.19
-     - 0.68 to 1.26
-     - 0.68 to 1.16
+     - 0.69 to 1.17
+     - 0.73 to 1.18
+     - 0.68 to 1.25
+     - 0.74 to 1.22
+     - 0.69 to 1.27
+     - 0.68 to 1.17
    * - calibration_shift (steps)
      - 0.7 to 0.8
      - 0.76
@@ -283,8 +296,11 @@ of the transistors' at every crossing but ff_hot_low, where it gave 48
 and 977 against 49 and 975 at the ends of the scale: 2 LSB. The model
 has no term for that gain difference yet, and model_agreement binds it
 only at tt, ss and ff. analog_power is largest at ff_passive_wcs,
-20.24 uW against the limit of 30 uW (19.44 uW on the schematic DAC,
-whose drawn bottom-plate routes add switching charge).
+20.21 uW against the limit of 30 uW (19.44 uW on the schematic DAC,
+whose drawn bottom-plate routes add switching charge). The parked
+current on the extracted DAC reads as on the schematic DAC to the
+table's digits at the three hot crossings and 0.0001 to 0.0002 uA lower
+at the three cold ones.
 
 4. Trim reach and carry
 =======================
@@ -292,7 +308,7 @@ whose drawn bottom-plate routes add switching charge).
 The trim reach is judged as in the sign-off: each sample's offset
 before trim over its own reach on the side that the trim must move,
 with a sigma of at most 1/4.5 over 30 samples. The three cold crossings
-give 0.175 (ss_cold_high), 0.138 (tt_cold) and 0.190 (ss_passive_bcs),
+give 0.176 (ss_cold_high), 0.138 (tt_cold) and 0.190 (ss_passive_bcs),
 a reach of 5.7, 7.2 and 5.3 sigma of the whole comparator's offset. The
 whole offset spreads with a sigma of 2.87 to 2.95 mV at every crossing,
 and the mean reach runs from 15.2 mV at ss_passive_bcs to 38.4 mV at
@@ -300,7 +316,7 @@ ff_passive_wcs (trim_mismatch rerun). Before the comparator was resized
 the same row, then counted against the input pair's sigma alone, read
 3.70, 4.41 and 2.98 sigma there and stood out of reach (note
 "Comparator offset budget"). Every 31 to 32 carry of the 180 samples
-lies between 0.68 and 1.26 nominal steps.
+lies between 0.68 and 1.27 nominal steps.
 
 5. Run time
 ===========
@@ -309,7 +325,8 @@ The ngspice analysis time of the convert bench's transient is given in
 the following table, in seconds of CPU, for the first run (schematic
 DAC, eight runs side by side) and the rerun on the extracted DAC with
 the trip-point probes (eight runs side by side, at a relative tolerance
-of 3e-4).
+of 3e-4), and the run of 2026-12-24 08:06 (eight runs side by side, at
+5e-4, without the probes).
 
 .. list-table::
    :header-rows: 1
@@ -336,3 +353,10 @@ of 3e-4).
      - 781
      - 1057
      - 770
+   * - extracted DAC, 5e-4
+     - 584
+     - 370
+     - 490
+     - 382
+     - 579
+     - 380

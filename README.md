@@ -47,12 +47,11 @@ the converter, DAC and power rows both, beside the schematics of the
 other blocks. SNDR, ENOB, DNL and INL come from the model fitted to each
 corner's block runs on the same extractions, and the logic and flow
 rows from the RTL and the routed controller. Each was printed by the
-clean-clone CI run of `.ci/run` on 2026-12-24 (commit 6200416) by
+clean-clone CI run of `.ci/run` on 2026-12-24 (commit 2943d22) by
 `signoff run signoff/cisar.toml` (SIGNOFF PASS) from the bench named in
 the last column, and dac_top_plate_parasitic and dac_bridge_weight by
-`signoff run signoff/cdac_half.toml`, whose figures were met and whose
-verdict failed on one fault build (doc/notes/pcell-temp-file.md). The
-datasheet (doc/datasheet.md) holds every row.
+`signoff run signoff/cdac_half.toml` (SIGNOFF PASS). The datasheet
+(doc/datasheet.md) holds every row.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -60,25 +59,25 @@ datasheet (doc/datasheet.md) holds every row.
 | dc_linearity (distance from the best-fit line) | ≤ 3 LSB | 0.40 LSB | 0.30 LSB | 0.00 LSB | convert |
 | midscale_error | ±2 LSB | 0.00 LSB | 0.00 LSB | 0.00 LSB | convert |
 | midscale_error_mismatch, dc_linearity_mismatch, 2 samples | ±2 LSB, ≤ 3 LSB | | 0.00, 0.40 LSB | 0.00, 0.00 LSB | convert |
-| trim_code_implied (final trim code less the code implied by the trip point at code 32), 2 samples | ±2 steps | | -0.30 and +0.55 | -0.13 and -0.11 | convert |
+| trim_code_implied (final trim code less the code implied by the trip point at code 32), 2 samples | ±2 steps | | -0.30 and +0.52 | -0.13 and -0.10 | convert |
 | model_agreement (model's codes against the transistors') | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | convert |
 | sndr_nyquist, model (stretch 58 dB) | ≥ 56 dB | 59.1 dB | 59.7 dB | 57.2 dB | model |
 | enob, dnl, inl, model, reported only | none | 9.52, 0.33, 0.57 LSB | 9.63, 0.32, 0.45 LSB | 9.21, 0.35, 0.84 LSB | model |
 | gain_error, reported only | none | 3.26 % | 2.90 % | 3.57 % | convert |
 | wake_to_first_code | ≤ 4 us | 2.84 us | 2.84 us | 2.84 us | convert |
-| analog_power, at tt | ≤ 30 uW | 11.95 uW | | | convert |
+| analog_power, at tt | ≤ 30 uW | 11.90 uW | | | convert |
 | powerdown_current, at ff | ≤ 5 uA | | | 2.00 uA | powerdown |
 | resolve_1mv, at ss, extracted | ≤ 5 ns | | 3.669 ns | | resolve |
 | resolve_margin, at ss, extracted | ≤ 4 ns | | 3.669 ns | | resolve |
-| offset_after_cal, offset_after_cal_corners, worst of 30 samples, extracted | ≤ 1.5 mV | 0.62 mV | 0.37 mV | 0.93 mV | calibrate |
-| offset_after_cal_margin, the same 30 samples | ≤ 1.2 mV | 0.62 mV | 0.37 mV | 0.93 mV | calibrate |
-| offset_before_trim, worst of 30 samples, reported only | none | 7.58 mV | | | calibrate |
+| offset_after_cal, offset_after_cal_corners, worst of 30 samples, extracted | ≤ 1.5 mV | 0.68 mV | 0.37 mV | 0.93 mV | calibrate |
+| offset_after_cal_margin, the same 30 samples | ≤ 1.2 mV | 0.68 mV | 0.37 mV | 0.93 mV | calibrate |
+| offset_before_trim, worst of 30 samples, reported only | none | 7.59 mV | | | calibrate |
 | trim_code_in_range, 30 samples | 1 to 62 | 23 to 40 | 18 to 43 | 26 to 38 | calibrate |
 | comparator_noise, a .noise estimate (stretch) | ≤ 0.4 mV rms | 0.11 mV | 0.08 mV | 0.17 mV | noise |
 | trim_step_fast, nominal trim step, extracted | ≤ 1.6 mV at ff | | | 1.22 mV | trim_sweep |
 | trim_step_ratio, largest adjacent step over nominal | ≤ 1.5 | 1.06 | 1.06 | 1.07 | trim_sweep |
 | trim_reach_slow, sigma of offset before trim over reach, 30 samples | ≤ 0.2222 (4.5 sigma) at ss | | 0.190 (5.27 sigma) | | trim_mismatch |
-| trim_carry_mismatch, 31 to 32 carry, 30 samples | 0.5 to 1.5 steps | | 0.68 to 1.26 | 0.68 to 1.16 | trim_mismatch |
+| trim_carry_mismatch, 31 to 32 carry, 30 samples | 0.5 to 1.5 steps | | 0.69 to 1.27 | 0.68 to 1.17 | trim_mismatch |
 | calibration_shift | 0.7 to 0.8 steps | 0.76 | 0.73 | 0.76 | trim_sweep |
 | dac_top_plate_parasitic, extracted DAC | ≤ 4 % of Ctot | 3.51 % | 3.21 % | 3.88 % | dac_step (signoff/cdac_half.toml) |
 | dac_bridge_weight, extracted DAC | ±1 % | -0.19 % | -0.06 % | -0.36 % | dac_step (signoff/cdac_half.toml) |
@@ -92,7 +91,7 @@ corner and gives 50, 281, 512, 744 and 975 at typical for the centres
 of codes 64, 288, 512, 736 and 960. The model gives the same codes but
 two at typical (743 and 974), and differs by one code at ss and at ff.
 The mismatch samples of convert reached trim codes 44 and 32 at ss and
-39 and 32 at ff, each within 0.55 steps of the code that its trip point
+39 and 32 at ff, each within 0.53 steps of the code that its trip point
 at code 32 implies; a search held at code 32 misses that row by 4 to
 12 steps (doc/design_review.rst, section 7). The drawn DAC half
 measures 263.4 x 62.2 um (16,376 um², two in the macro) and the
@@ -116,8 +115,8 @@ make convert            # the whole converter at tt, 1.2 V, 27 C: five codes, th
 make test               # what CI runs: pytest, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make convert` takes about 15 minutes of CPU: in the CI run of commit
-6200416 its transient at tt took 734 s and the model's block runs 145 s
+`make convert` takes about 11 minutes of CPU: in the CI run of commit
+2943d22 its transient at tt took 557 s and the model's block runs 108 s
 more, with eight runs side by side. `make convert CORNER=ss VDD=1.08
 TEMP=-40` runs another corner.
 The other targets are listed in the following table.
@@ -150,14 +149,14 @@ dac_top_plate_parasitic on each cell alone.
 
 `.ci/run` installs what is missing, builds, and runs `make test`'s steps,
 then prints the CPU seconds of each bench and its wall time. On a clean
-clone with an empty HOME the run of commit 6066560 ended with all three
-configurations SIGNOFF PASS in 1869 s (31 minutes 9 seconds) on
-8 cores, over the 30 minutes aimed at: convert took 7232 s of CPU in
-16 runs, calibrate 3258 s in 90, trim_mismatch 1827 s in 60,
-trim_sweep 1032 s, model 803 s and dac_step 1197 s in 6 (the DAC's
-configuration with its fault runs) (doc/notes/convert-run-time.md).
-The figures of section 2 are those of the run of 6200416, whose
-designs and benches are the same.
+clone with an empty HOME the run of commit 2943d22 ended with all three
+configurations SIGNOFF PASS in 1441 s (24 minutes 1 second) on
+8 cores: convert took 5654 s of CPU in 16 runs, calibrate 2602 s in 90,
+trim_mismatch 1021 s in 60, trim_sweep 965 s, model 715 s and
+dac_step 589 s in 6 (the DAC's configuration with its fault runs).
+The run of commit 6066560 had taken 1869 s; the tolerances and step
+limits of four benches were then loosened where runs against tighter
+settings showed no loss (doc/notes/signoff-run-time.md).
 
 The project needs ngspice 45 with the kit's OSDI models, Verilator
 (through `ngspice vlnggen`, and for the controller's testbench), Icarus

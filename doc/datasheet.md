@@ -2,7 +2,7 @@
 
 # cisar datasheet
 
-Figures of the sign-off run of 2026-12-24 at commit 6066560 (`signoff run signoff/cisar.toml`, verdict PASS, and `signoff run signoff/comparator.toml`, verdict PASS, and `signoff run signoff/cdac_half.toml`, verdict PASS).
+Figures of the sign-off run of 2026-12-24 at commit 2943d22 (`signoff run signoff/cisar.toml`, verdict PASS, and `signoff run signoff/comparator.toml`, verdict PASS, and `signoff run signoff/cdac_half.toml`, verdict PASS).
 
 ## 1. Description
 
@@ -55,13 +55,13 @@ The table gives each row of the specification at the typical corner (1.2 V, 27 C
 
 | Parameter | Limit | Unit | tt | ss | ff | Origin | Run |
 |---|---|---|---|---|---|---|---|
-| comparator input offset after the power-up trim, magnitude, extracted comparator with mismatch (offset_after_cal) | ≤ 1.5 | mV | 0.623 (30 samples) |  |  | schematic, extracted comparator | calibrate |
+| comparator input offset after the power-up trim, magnitude, extracted comparator with mismatch (offset_after_cal) | ≤ 1.5 | mV | 0.676 (30 samples) |  |  | schematic, extracted comparator | calibrate |
 | strobe to valid decision for a 1 mV differential input, extracted comparator (resolve_1mv) | ≤ 5 | ns |  | 3.67 |  | extracted | resolve |
 | power-down release to first valid code, calibration included, transistors (wake_to_first_code) | ≤ 4 | us | 2.84 | 2.84 | 2.84 | schematic, extracted DAC and comparator | convert |
 | largest distance of the five DC codes from their best-fit line, after calibration, transistors (dc_linearity) | ≤ 3 | LSB | 0.4 | 0.3 | 0.00 | schematic, extracted DAC and comparator | convert |
 | mid-scale code minus its ideal code, after calibration, transistors (midscale_error) | -2 to 2 | LSB | 0.00 | 0.00 | 0.00 | schematic, extracted DAC and comparator | convert |
 | SNDR with an input near Nyquist, behavioural model fitted to this corner's block runs (sndr_nyquist) | ≥ 56 | dB | 59.1 | 59.7 | 57.2 | model | model |
-| analog supply power converting at 1 MS/s, transistors (analog_power) | ≤ 30 | uW | 12 |  |  | schematic, extracted DAC and comparator | convert |
+| analog supply power converting at 1 MS/s, transistors (analog_power) | ≤ 30 | uW | 11.9 |  |  | schematic, extracted DAC and comparator | convert |
 | analog supply current in power-down with the clock stopped, from a transient, transistors (powerdown_current) | ≤ 5 | uA |  |  | 2 | schematic, extracted DAC and comparator | powerdown |
 | largest difference between the model's and the transistors' five DC codes (model_agreement) | ≤ 1 | LSB | 1 | 1 | 1 | schematic, extracted DAC and comparator | convert |
 | largest code error from ideal, transistors (function_typical) | ≤ 3 | % FS | 1.46 |  |  | schematic, extracted DAC and comparator | convert |
@@ -75,21 +75,21 @@ The table gives each row of the specification at the typical corner (1.2 V, 27 C
 | hold_slack_fast | ≥ 0 | ns | 0.196 |  |  | routed layout | flow |
 | estimate from .noise at the preamp's integration point, not a periodic noise analysis (comparator_noise) | ≤ 0.4 (stretch) | mV rms | 0.111 | 0.078 | 0.166 | extracted, .noise estimate | noise |
 | SNDR with an input near Nyquist, behavioural model (sndr_stretch) | ≥ 58 (stretch) | dB | 59.1 | 59.7 | 57.2 | model | model |
-| comparator offset at the mid trim code, magnitude (offset_before_trim) | reported | mV | 7.58 (30 samples) |  |  | schematic, extracted comparator | calibrate |
+| comparator offset at the mid trim code, magnitude (offset_before_trim) | reported | mV | 7.59 (30 samples) |  |  | schematic, extracted comparator | calibrate |
 | slope of the best-fit line against ideal, transistors (gain_error) | reported | % | 3.26 | 2.9 | 3.57 | schematic, extracted DAC and comparator | convert |
 | largest DNL, behavioural model (dnl) | reported | LSB | 0.332 | 0.317 | 0.354 | model | model |
 | mid-scale code minus its ideal code after the wake trim, whole converter with mismatch, transistors (midscale_error_mismatch) | -2 to 2 | LSB |  | 0.00 (2 samples) | 0.00 (2 samples) | schematic, extracted DAC and comparator | convert |
 | largest distance of the five DC codes from their best-fit line, whole converter with mismatch, transistors (dc_linearity_mismatch) | ≤ 3 | LSB |  | 0.4 (2 samples) | 0.00 (2 samples) | schematic, extracted DAC and comparator | convert |
-| final trim code less the code that the trip point at code 32 implies, whole converter with mismatch, transistors (trim_code_implied) | -2 to 2 | steps |  | 0.549 (2 samples) | -0.127 (2 samples) | schematic, extracted DAC and comparator | convert |
+| final trim code less the code that the trip point at code 32 implies, whole converter with mismatch, transistors (trim_code_implied) | -2 to 2 | steps |  | 0.523 (2 samples) | -0.127 (2 samples) | schematic, extracted DAC and comparator | convert |
 | nominal trim step, extracted comparator (trim_step_fast) | ≤ 1.6 | mV |  |  | 1.22 | extracted | trim_sweep |
 | largest adjacent trim step over the nominal step, nominal comparator (trim_step_ratio) | ≤ 1.5 |  | 1.06 | 1.06 | 1.07 | extracted | trim_sweep |
 | sigma of the offset before trim over the trim reach, at most 1/4.5, extracted comparator with mismatch (trim_reach_slow) | ≤ 0.2222 |  |  | 0.19 |  | extracted | trim_mismatch |
-| 31 to 32 carry step over the sample's nominal step, extracted comparator with mismatch (trim_carry_mismatch) | 0.5 to 1.5 | steps |  | 0.676 (30 samples) | 0.677 (30 samples) | extracted | trim_mismatch |
+| 31 to 32 carry step over the sample's nominal step, extracted comparator with mismatch (trim_carry_mismatch) | 0.5 to 1.5 | steps |  | 0.688 (30 samples) | 0.677 (30 samples) | extracted | trim_mismatch |
 | trip-point shift of the 0.75-unit calibration capacitor, in nominal steps (calibration_shift) | 0.7 to 0.8 | steps | 0.76 | 0.731 | 0.765 | extracted | trim_sweep |
 | largest gate-drain voltage of any bootstrap switch device, inputs up to 0.95 V (bootstrap_gate_drain) | ≤ 1.65 | V | 1.43 | 1.33 | 1.54 | schematic | bootstrap |
 | largest gate-source voltage of any bootstrap switch device, inputs up to 0.95 V (bootstrap_gate_source) | ≤ 1.65 | V | 1.44 | 1.34 | 1.54 | schematic | bootstrap |
-| comparator offset after the wake trim, magnitude, extracted comparator with mismatch (offset_after_cal_corners) | ≤ 1.5 | mV |  | 0.374 (30 samples) | 0.933 (30 samples) | schematic, extracted comparator | calibrate |
-| comparator offset after the wake trim with 20 % margin, magnitude, extracted comparator with mismatch (offset_after_cal_margin) | ≤ 1.2 | mV | 0.623 (30 samples) | 0.374 (30 samples) | 0.933 (30 samples) | schematic, extracted comparator | calibrate |
+| comparator offset after the wake trim, magnitude, extracted comparator with mismatch (offset_after_cal_corners) | ≤ 1.5 | mV |  | 0.367 (30 samples) | 0.928 (30 samples) | schematic, extracted comparator | calibrate |
+| comparator offset after the wake trim with 20 % margin, magnitude, extracted comparator with mismatch (offset_after_cal_margin) | ≤ 1.2 | mV | 0.676 (30 samples) | 0.367 (30 samples) | 0.928 (30 samples) | schematic, extracted comparator | calibrate |
 | strobe to valid decision for a 1 mV differential input with 20 % margin, extracted comparator (resolve_margin) | ≤ 4 | ns |  | 3.67 |  | extracted | resolve |
 | trim code that the wake search reached (trim_code_in_range) | 1 to 62 |  | 40 (30 samples) | 18 (30 samples) | 38 (30 samples) | schematic, extracted comparator | calibrate |
 | effective bits near Nyquist, behavioural model (enob) | reported | bits | 9.52 | 9.63 | 9.21 | model | model |
@@ -105,7 +105,7 @@ The DAC half is drawn and every bench that holds it simulates its extraction. Th
 | Figure | Unit | tt schematic | tt drawn | ss schematic | ss drawn | ff schematic | ff drawn |
 |---|---|---|---|---|---|---|---|
 | top-plate parasitic | % of Ctot | 3.26 | 3.51 | 2.97 | 3.21 | 3.62 | 3.88 |
-| bridge weight error | % | -0.825 | -0.193 | -0.757 | -0.0608 | -0.918 | -0.362 |
+| bridge weight error | % | -0.825 | -0.193 | -0.757 | -0.0611 | -0.918 | -0.362 |
 | gain error | % | 3.04 | 3.26 | 2.68 | 2.9 | 3.35 | 3.57 |
 | DNL, model | LSB | 0.41 | 0.332 | 0.372 | 0.317 | 0.424 | 0.354 |
 | INL, model | LSB | 0.562 | 0.566 | 0.417 | 0.446 | 0.89 | 0.843 |
@@ -135,7 +135,7 @@ The first code follows the release of pd after 2.84 us at typical, 2.84 us at ss
 
 ## 6. Power
 
-Converting at 1 MS/s, the analog supply draws 12 uW at typical (convert). In power-down with the clock stopped it draws 2 uA at the fast corner and 125 C (powerdown).
+Converting at 1 MS/s, the analog supply draws 11.9 uW at typical (convert). In power-down with the clock stopped it draws 2 uA at the fast corner and 125 C (powerdown).
 
 ## 7. Area
 
