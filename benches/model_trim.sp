@@ -104,9 +104,9 @@ set num_threads=1
 save v(acc) v(outp)
 let stop = searches * search
 * Steps of up to 0.2 ns, as in the trim sweep, whose steps the model's
-* trim curve follows. trim_mismatch and calibrate take 1 ns (note
-* "Sign-off run time on 8 cores"); the model's codes and model_agreement
-* rest on this run, so it keeps its settings.
+* trim curve follows. trim_mismatch and calibrate take 0.5 ns at a
+* looser tolerance (note "Sign-off run time on 8 cores"); the model's
+* codes and model_agreement rest on this run, so it keeps its settings.
 tran 0.5n $&stop 0 0.2n
 
 * ------------------------------------------------------------------

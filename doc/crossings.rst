@@ -93,11 +93,11 @@ that change (23:13 to 23:23 UTC, 180 samples, all met), with the same
 trim reach figures as the first.
 
 The whole set was run again on 2026-12-24 from 08:06 to 08:27 UTC with
-``make crossings CROSSINGS_CORES=8``, with the benches of commit 2943d22
-(then in the working tree over f06e17d): the converter bench at a
-relative tolerance of 5e-4, dac_step with steps of up to 1 ns and
-corners on its control edges, and trim_mismatch at 3e-4 with steps of
-up to 1 ns (note "Sign-off run time on 8 cores"). Sample 29 of
+``make crossings CROSSINGS_CORES=8``, from the working tree over
+f06e17d that became commit 2943d22: the converter bench at a relative
+tolerance of 5e-4 and dac_step with steps of up to 1 ns and corners on
+its control edges, as committed, but trim_mismatch at 3e-4 with steps
+of up to 1 ns (note "Sign-off run time on 8 cores"). Sample 29 of
 trim_mismatch at ss_cold_high stopped on 'timestep too small', so the
 verdict was SIGNOFF FAIL on the trim reach and carry rows; the bench
 went to steps of up to 0.5 ns, and ``signoff sim
