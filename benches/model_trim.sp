@@ -99,9 +99,10 @@ cloadn    outn     0  20f
 * draw at ss, 1.32 V, -40 C failed every operating-point method there.
 * It starts with outp low, as after power-down.
 .nodeset v(outp)=0 v(outn)={vdd}
+.csparam supply = {vdd}
 .control
 set num_threads=1
-save v(acc) v(outp)
+save v(acc) v(outp) v(xcomparator.gain_a) v(xcomparator.gain_b)
 let stop = searches * search
 * Steps of up to 0.2 ns, as in the trim sweep, whose steps the model's
 * trim curve follows. trim_mismatch and calibrate take 0.5 ns at a
@@ -119,6 +120,29 @@ while index < searches
   meas tran trip_now find v(acc) at=$&read_at
   let trip_uv = trip_now * 1e6
   echo trip $&index $&trip_uv
+  let index = index + 1
+end
+
+* ------------------------------------------------------------------
+* Gain stage at each search's last strobe
+* ------------------------------------------------------------------
+
+* The input and the difference of gain_a and gain_b as their mean
+* rises through a quarter of vdda, as the kick run reads them, at the
+* last strobe, whose input is the trip point. The model carries the
+* trip point over to the held DAC with them (benches/model_kick.sp).
+let gain_mean = (v(xcomparator.gain_a) + v(xcomparator.gain_b)) / 2
+let gain_diff = v(xcomparator.gain_a) - v(xcomparator.gain_b)
+let level = supply / 4
+let index = 0
+while index < searches
+  let strobe_at = search * index + 656.25e-9
+  let strobe_end = strobe_at + 31.25e-9
+  meas tran input_now find v(acc) at=$&strobe_at
+  meas tran diff_now find gain_diff when gain_mean=$&level rise=1 from=$&strobe_at to=$&strobe_end
+  let input_uv = input_now * 1e6
+  let diff_uv = diff_now * 1e6
+  echo trip_gain $&index $&input_uv $&diff_uv
   let index = index + 1
 end
 

@@ -397,6 +397,72 @@ class HoldLeak:
         return current * self.volts_per_amp
 
 
+# Decision paths of the kick run, as the signs of DAC bits 8 to 4: +1
+# sends the P capacitor to vref and the N one to vrefn. They are in the
+# order that benches/model_kick.sp runs them; bits 3 to 0 stay at vcm.
+KICK_PATHS = (
+    (+1, +1, +1, +1, +1),
+    (+1, -1, +1, -1, +1),
+)
+KICK_BITS = 5             # bits 8 to 4
+KICK_CALIBRATION = 1e-3   # the kick run's known input of +-1 mV
+
+
+class StrobeKick:
+    """Offset that the strobe's kick adds to a decision, by DAC state.
+
+    A DAC bit on vref in the P half (sign +1) adds new[bit] to the
+    residue that the comparator sees in the cycle it was switched in,
+    and settled[bit] in every later cycle; on vrefn it adds the
+    negative. The offsets of the bits add.
+    """
+
+    def __init__(self, new, settled, residual=0.0):
+        self.new = np.asarray(new, dtype=float)
+        self.settled = np.asarray(settled, dtype=float)
+        self.residual = residual
+        # gain stage's difference at a quiet decision with no input (V),
+        # and its change with the input (V/V), in the held DAC
+        self.quiet = None
+        self.gain = None
+
+    @staticmethod
+    def design(paths):
+        """Rows of the least-squares fit: decisions 1 to 5 of each path.
+
+        Columns 0 to 4 are new[8] to new[4], columns 5 to 8 settled[8]
+        to settled[5].
+        """
+        rows = []
+        for signs in paths:
+            for decision in range(1, KICK_BITS + 1):
+                row = np.zeros(2 * KICK_BITS - 1)
+                newest = BITS - 1 - decision
+                row[8 - newest] = signs[8 - newest]
+                for bit in range(newest + 1, BITS - 1):
+                    row[KICK_BITS + 8 - bit] = signs[8 - bit]
+                rows.append(row)
+        return np.array(rows)
+
+    @classmethod
+    def fit(cls, offsets, paths=KICK_PATHS):
+        """From the offsets (V) of decisions 1 to 5 of each path, in order.
+
+        Bits 3 to 0, and bit 4 once settled, are taken to add nothing.
+        """
+        design = cls.design(paths)
+        offsets = np.asarray(offsets, dtype=float)
+        if offsets.shape != (design.shape[0],):
+            raise SimulationError(f"{offsets.size} kick offsets for {design.shape[0]} decisions")
+        solution = np.linalg.lstsq(design, offsets, rcond=None)[0]
+        residual = float(np.sqrt(np.mean((design @ solution - offsets) ** 2)))
+        new = np.zeros(BITS - 1)
+        settled = np.zeros(BITS - 1)
+        new[8:8 - KICK_BITS:-1] = solution[:KICK_BITS]
+        settled[8:9 - KICK_BITS:-1] = solution[KICK_BITS:]
+        return cls(new, settled, residual)
+
+
 class Converter:
     """Sampling, MCS conversion and decisions of the whole converter.
 
@@ -404,11 +470,13 @@ class Converter:
     single-ended steps of each bit. The comparator decides half a cycle
     after the fall of track and then once a cycle. Between decisions the
     held switches leak into the top plates, and each strobe scales the
-    residue by 1 + kickback.
+    residue by 1 + kickback. strobe_kick (a StrobeKick) adds to the
+    residue that each decision sees the offset of the strobe's kick in
+    the DAC's state at that decision.
     """
 
     def __init__(self, weights_p, weights_n, sampling_p, sampling_n, trip, kickback=0.0,
-                 leak=None, comparator_noise=0.0, ktc_noise=0.0):
+                 leak=None, comparator_noise=0.0, ktc_noise=0.0, strobe_kick=None):
         self.weights_p = np.asarray(weights_p, dtype=float)
         self.weights_n = np.asarray(weights_n, dtype=float)
         self.sampling_p = sampling_p
@@ -418,6 +486,7 @@ class Converter:
         self.leak = leak
         self.comparator_noise = comparator_noise
         self.ktc_noise = ktc_noise
+        self.strobe_kick = strobe_kick
 
     def held(self, vinp, vinn, slope_p=0.0, slope_n=0.0, generator=None):
         """Top-plate voltages of both halves at the end of tracking."""
@@ -454,19 +523,30 @@ class Converter:
         top_p, top_n = self.held(vinp, vinn, slope_p, slope_n, generator)
         top_p, top_n = self.drift(top_p, top_n, inputs, 0.0, 0.5)
         code = np.zeros(top_p.shape, dtype=int)
+        # the strobe's offset from the bits switched before this cycle
+        # (settled) and from the one switched in it (new)
+        settled = np.zeros(top_p.shape)
+        new = np.zeros(top_p.shape)
+        last = None
         for bit in range(BITS - 1, -1, -1):
             residue = top_p - top_n
-            seen = residue
+            seen = residue + settled + new
             if generator is not None and self.comparator_noise > 0:
-                seen = residue + generator.normal(0.0, self.comparator_noise, residue.shape)
+                seen = seen + generator.normal(0.0, self.comparator_noise, residue.shape)
             high = seen > self.trip
             code |= high.astype(int) << bit
             if bit == 0:
                 break
 
             # comp high sends the P capacitor to vrefn and the N one to vref
-            top_p = top_p + self.kickback * residue / 2 - np.where(high, 1, -1) * self.weights_p[bit - 1]
-            top_n = top_n - self.kickback * residue / 2 + np.where(high, 1, -1) * self.weights_n[bit - 1]
+            towards = np.where(high, -1.0, 1.0)
+            if self.strobe_kick is not None:
+                if last is not None:
+                    settled = settled + self.strobe_kick.settled[bit] * last
+                new = self.strobe_kick.new[bit - 1] * towards
+                last = towards
+            top_p = top_p + self.kickback * residue / 2 + towards * self.weights_p[bit - 1]
+            top_n = top_n - self.kickback * residue / 2 - towards * self.weights_n[bit - 1]
             top_p, top_n = self.drift(top_p, top_n, inputs, BITS - bit - 0.5, 1.0)
         return code
 
@@ -505,6 +585,58 @@ def trim_run(searches):
         params[f"code{index}"] = int(code)
         params[f"cal{index}"] = int(cal)
     return Run("model_trim", BENCHES / "model_trim.sp", params)
+
+
+def kick_run(trim_code):
+    return Run("model_kick", BENCHES / "model_kick.sp", {"trim_code": int(trim_code)})
+
+
+def read_kick(run):
+    """The strobe's offsets by DAC state, from the kick run.
+
+    Reads are the gain stage's difference at cycles 1 and 2 (quiet
+    decisions at +1 and -1 mV), then at cycles 0 to 5 of each path.
+    Each path's offsets are taken against its own quiet decision.
+    """
+    reads = np.array(run.rows("kick_read"))
+    paths = len(KICK_PATHS)
+    length = KICK_BITS + 1
+    cycles = [1, 2] + [3 + (length + 1) * path + decision for path in range(paths) for decision in range(length)]
+    if reads.shape != (len(cycles), 2) or not np.array_equal(reads[:, 0], cycles):
+        raise SimulationError(f"{run.name}: expected the gain stage's difference at cycles {cycles}")
+    difference = reads[:, 1] * 1e-6
+    gain = (difference[0] - difference[1]) / (2 * KICK_CALIBRATION)
+    if gain == 0:
+        raise SimulationError(f"{run.name}: the gain stage does not follow the +-1 mV input")
+    offsets = []
+    quiets = []
+    for path in range(paths):
+        first = 2 + length * path
+        quiet = difference[first]
+        quiets.append(quiet)
+        offsets.extend((difference[first + 1:first + length] - quiet) / gain)
+    kick = StrobeKick.fit(offsets)
+    kick.quiet = float(np.mean(quiets))
+    kick.gain = float(gain)
+    return kick
+
+
+def held_trip(run, index, trip, kick):
+    """Trip point of search index of a trim run, carried to the held DAC.
+
+    The trim run drives the comparator through 100 ohm and 1.3 pF a
+    side, the converter through the held DAC, whose paths take the
+    strobe's common-mode kick otherwise. The gain stage's difference at
+    the search's last strobe, whose input is the trip point there, is
+    the difference at which the latch flips in either place; in the
+    kick run's held DAC it is reached at (flip - quiet) / gain.
+    """
+    rows = {int(row[0]): row[1:] for row in run.rows("trip_gain")}
+    if index not in rows:
+        raise SimulationError(f"{run.name}: no gain-stage reading of search {index}")
+    last_input, difference = rows[index][0] * 1e-6, rows[index][1] * 1e-6
+    flip = difference + kick.gain * (trip - last_input)
+    return (flip - kick.quiet) / kick.gain
 
 
 def switch_run():
@@ -625,11 +757,12 @@ def temperature(header):
 def predict_dc_codes(folder, header, netlist, vdiff, trim_code):
     """The model's codes for held differential inputs vdiff (V).
 
-    Runs in folder the DAC, sampling and trim block runs of this corner.
-    The comparator's trip point is read at the trim code that the
-    transistors reached. A header with mismatch would give the block
-    runs a comparator of another draw than the transistors', so it is
-    refused.
+    Runs in folder the DAC, sampling, trim and kick block runs of this
+    corner. The comparator's trip point is read at the trim code that
+    the transistors reached and carried to the held DAC, where the kick
+    run also reads the strobe's offsets. A header with mismatch would
+    give the block runs a comparator of another draw than the
+    transistors', so it is refused.
     """
     if header_has_mismatch(header):
         raise ValueError(f"{header}: the model predicts codes of nominal runs only")
@@ -640,17 +773,20 @@ def predict_dc_codes(folder, header, netlist, vdiff, trim_code):
     switch, leak = simulate([switch_run(), leak_run()], folder, header, netlist)
     write_sampling_load(folder, cells, switch)
 
-    dac, sampling, trim = simulate(
-        [dac_run(trim_code), sampling_run(vref), trim_run([(trim_code, 0)])], folder, header, netlist
+    dac, sampling, trim, kick = simulate(
+        [dac_run(trim_code), sampling_run(vref), trim_run([(trim_code, 0)]), kick_run(trim_code)],
+        folder, header, netlist,
     )
 
     dac_figures = read_dac(dac, cells, vref)
     sampling_p, sampling_n, capacitance = read_sampling(sampling, vref)
-    trip = read_trips(trim)[0]
+    strobe_kick = read_kick(kick)
+    trip = held_trip(trim, 0, read_trips(trim)[0], strobe_kick)
 
     converter = Converter(
         dac_figures["steps_p"], dac_figures["steps_n"], sampling_p, sampling_n, trip,
         kickback=dac_figures["kickback"], leak=read_leak(leak, folder, capacitance),
+        strobe_kick=strobe_kick,
     )
     vdiff = np.asarray(vdiff, dtype=float)
     return converter.convert(vref / 2 + vdiff / 2, vref / 2 - vdiff / 2)

@@ -92,9 +92,10 @@ def run(folder, header, netlist, vref, kelvin, seed):
     # Block runs
     # ------------------------------------------------------------------
 
-    # The DAC run needs a trim code before the search is known; the code
-    # only changes the comparator's input capacitance a little.
-    switch, leak = simulate([model.switch_run(), model.leak_run()], folder, header, netlist)
+    # The DAC and kick runs need a trim code before the search is known;
+    # the code only changes the comparator's input capacitance a little.
+    # The kick run is the longest, so it starts with the two short runs.
+    switch, leak, kick = simulate([model.switch_run(), model.leak_run(), model.kick_run(32)], folder, header, netlist)
     model.write_sampling_load(folder, cells, switch)
     dac, trim, sampling, noise = simulate(
         [model.dac_run(32), model.trim_run(model.TRIM_SEARCHES),
@@ -106,6 +107,7 @@ def run(folder, header, netlist, vref, kelvin, seed):
     sampling_p, sampling_n, capacitance = model.read_sampling(sampling, vref)
     hold_leak = model.read_leak(leak, folder, capacitance)
     trips = model.read_trips(trim)
+    strobe_kick = model.read_kick(kick)
     comparator_noise = noise.figure("input_noise_mv") * 1e-3
     ktc_noise = np.sqrt(model.BOLTZMANN * kelvin / capacitance)
 
@@ -115,7 +117,10 @@ def run(folder, header, netlist, vref, kelvin, seed):
 
     curve = model.TrimCurve.from_searches(trips)
     trim_code = int(model.wake_search(curve, 0.0, None, 1)[0])
-    trip = float(curve.trip(trim_code))
+    # The search runs on the trim run's curve; the conversions see the
+    # trip point in the held DAC, which the kick run gives at code 32.
+    held_shift = model.held_trip(trim, 0, trips[0], strobe_kick) - trips[0]
+    trip = float(curve.trip(trim_code)) + held_shift
 
     generator = np.random.default_rng(seed)
     voted = curve.trip(model.wake_search(curve, comparator_noise, generator, WAKES, votes=3))
@@ -137,8 +142,8 @@ def run(folder, header, netlist, vref, kelvin, seed):
         for steps in (dac_figures["steps_p"], dac_figures["steps_n"])
     ]
 
-    def variant(weights=(ideal, ideal), sampling=(None, None), kickback=0.0, leak=None, trip=0.0):
-        return model.Converter(*weights, *sampling, trip, kickback=kickback, leak=leak)
+    def variant(weights=(ideal, ideal), sampling=(None, None), kickback=0.0, leak=None, trip=0.0, strobe_kick=None):
+        return model.Converter(*weights, *sampling, trip, kickback=kickback, leak=leak, strobe_kick=strobe_kick)
 
     attenuation = gain_pct(variant(weights=attenuated), vref)
     table = [
@@ -147,12 +152,13 @@ def run(folder, header, netlist, vref, kelvin, seed):
         ("sampling", "model_sampling", gain_pct(variant(sampling=(sampling_p, sampling_n)), vref)),
         ("kickback", "model_dac", gain_pct(variant(kickback=dac_figures["kickback"]), vref)),
         ("leakage", "model_leak", gain_pct(variant(leak=hold_leak), vref)),
+        ("strobe_kick", "model_kick", gain_pct(variant(strobe_kick=strobe_kick), vref)),
     ]
 
     nominal = model.Converter(
         dac_figures["steps_p"], dac_figures["steps_n"], sampling_p, sampling_n, trip,
         kickback=dac_figures["kickback"], leak=hold_leak,
-        comparator_noise=comparator_noise, ktc_noise=ktc_noise,
+        comparator_noise=comparator_noise, ktc_noise=ktc_noise, strobe_kick=strobe_kick,
     )
     table.append(("model", "all of them", gain_pct(nominal, vref)))
 
@@ -171,7 +177,7 @@ def run(folder, header, netlist, vref, kelvin, seed):
         converters.append(model.Converter(
             weights_p, weights_n, sampling_p, sampling_n, trip,
             kickback=dac_figures["kickback"], leak=hold_leak,
-            comparator_noise=comparator_noise, ktc_noise=ktc_noise,
+            comparator_noise=comparator_noise, ktc_noise=ktc_noise, strobe_kick=strobe_kick,
         ))
 
     # the nominal model's records go out for the datasheet's plots
@@ -217,6 +223,10 @@ def run(folder, header, netlist, vref, kelvin, seed):
         "trim_offset_vote_rms_mv": float(np.sqrt(np.mean(voted**2)) * 1e3),
         "trim_offset_single_rms_mv": float(np.sqrt(np.mean(single**2)) * 1e3),
         "kickback_ppm": dac_figures["kickback"] * 1e6,
+        "strobe_kick_new_mv": float(np.max(np.abs(strobe_kick.new)) * 1e3),
+        "strobe_kick_settled_mv": float(np.sum(np.abs(strobe_kick.settled)) * 1e3),
+        "strobe_kick_fit_uv": strobe_kick.residual * 1e6,
+        "held_trip_shift_mv": held_shift * 1e3,
     }
     for name, _, value in table:
         figures[f"gain_{name}_pct"] = value

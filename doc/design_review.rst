@@ -308,6 +308,12 @@ benches named, on 2026-12-23.
      - model bench: SNDR 59.7 dB at tt, 60.3 dB at ss and 57.6 dB at
        ff against 56 dB, with no missing code. The bridge-size fault
        (tests/faults/bridge_size.patch) is caught on sndr_nyquist.
+   * - 5
+     - Model codes 2 LSB off at ff_hot_low: the strobe's kick adds a
+       DAC-state offset.
+     - model_kick fits it per bit; the trip point moves to the held
+       DAC.
+     - crossings row model_agreement, 2026-12-24: 0 LSB at ff_hot_low.
 
 5. Findings of the review of the drawn comparator and its trim
 ==============================================================

@@ -9,8 +9,10 @@ import numpy as np
 import pytest
 
 from cisar.dc import ideal_code
+from cisar.blocks import Run, SimulationError
 from cisar.model import (
-    Converter, DacCells, HoldLeak, SamplingFit, SplitDac, TrimCurve, cmim_sigma, wake_search,
+    KICK_PATHS, Converter, DacCells, HoldLeak, SamplingFit, SplitDac, StrobeKick, TrimCurve, cmim_sigma,
+    held_trip, wake_search,
 )
 
 VREF = 0.9
@@ -139,6 +141,60 @@ def test_gain_of_attenuated_steps():
     vdiff = (np.array([64, 960]) - 511.5) * LSB
     codes = converter.convert(VREF / 2 + vdiff / 2, VREF / 2 - vdiff / 2)
     assert list(codes) == list(np.floor(511.5 + (np.array([64, 960]) - 511.5) / 0.98 + 0.5).astype(int))
+
+
+def test_settled_kick_is_a_weight_error():
+    # an offset that every later decision sees, from the cycle a bit
+    # switched on, moves the decisions as half of it on each half's step
+    offsets = np.linspace(-0.6e-3, 1.4e-3, 9)
+    kicked = Converter(ideal_steps(), ideal_steps(), None, None, 0.0, strobe_kick=StrobeKick(offsets, offsets))
+    weighted = Converter(ideal_steps() + offsets / 2, ideal_steps() + offsets / 2, None, None, 0.0)
+    vdiff = np.random.default_rng(3).uniform(-0.99 * VREF, 0.99 * VREF, 20000)
+    assert np.array_equal(kicked.convert(VREF / 2 + vdiff / 2, VREF / 2 - vdiff / 2),
+                          weighted.convert(VREF / 2 + vdiff / 2, VREF / 2 - vdiff / 2))
+
+
+def test_new_kick_only_in_its_own_cycle():
+    # bit 9 decides high and sends bit 8's P capacitor to vrefn, which
+    # leaves +0.5 mV for the decision of bit 8
+    vdiff = np.array([VREF / 2 + 0.5e-3])
+    offset = np.zeros(9)
+    offset[8] = 1e-3
+    plain = Converter(ideal_steps(), ideal_steps(), None, None, 0.0)
+    new = Converter(ideal_steps(), ideal_steps(), None, None, 0.0, strobe_kick=StrobeKick(offset, np.zeros(9)))
+    settled = Converter(ideal_steps(), ideal_steps(), None, None, 0.0, strobe_kick=StrobeKick(np.zeros(9), offset))
+    bit8 = [(converter.convert(VREF / 2 + vdiff / 2, VREF / 2 - vdiff / 2)[0] >> 8) & 1
+            for converter in (plain, new, settled)]
+    assert bit8 == [1, 0, 1]
+
+
+def test_kick_fit_recovers_its_offsets():
+    new = np.array([0, 0, 0, 0, 0.05, 0.3, -0.2, 0.5, 0.3]) * 1e-3
+    settled = np.array([0, 0, 0, 0, 0, 0.1, 0.35, -0.4, 0.6]) * 1e-3
+    offsets = []
+    for signs in KICK_PATHS:
+        # decisions 1 to 5 of the path: the newest bit, then the settled ones
+        for decision in range(1, 6):
+            newest = 9 - decision
+            total = new[newest] * signs[8 - newest]
+            total += sum(settled[bit] * signs[8 - bit] for bit in range(newest + 1, 9))
+            offsets.append(total)
+    fitted = StrobeKick.fit(offsets)
+    assert fitted.new == pytest.approx(new, abs=1e-12)
+    assert fitted.settled == pytest.approx(settled, abs=1e-12)
+    assert fitted.residual < 1e-12
+
+
+def test_held_trip_follows_the_gain_stage():
+    kick = StrobeKick(np.zeros(9), np.zeros(9))
+    kick.quiet, kick.gain = 2e-3, 10.0
+    trim = Run("model_trim", "model_trim.sp")
+    # the last strobe of search 0 ran 20 uV above the trip point of -485 uV
+    trim.log = "trip 0 -485.0\ntrip_gain 0 -465.0 -1287.0\n"
+    # the latch flips at -1.487 mV in the trim run, reached in the held DAC at -348.7 uV
+    assert held_trip(trim, 0, -485e-6, kick) == pytest.approx(-348.7e-6, abs=1e-9)
+    with pytest.raises(SimulationError):
+        held_trip(trim, 1, -485e-6, kick)
 
 
 # ------------------------------------------------------------------
