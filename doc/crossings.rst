@@ -108,6 +108,18 @@ extraction in every bench that holds it, powerdown included. The
 converter's nominal runs no longer probe the trip points, so
 trim_code_error_steps is that of the run of 3e6447a.
 
+The converter bench ran again with the model's kick run and
+model_agreement as a row here, on the working tree over d8074f7 that
+became commit b33fb20, on 2026-12-24 from 22:17 UTC:
+``signoff sim crossings/crossings.toml convert -j 6``. With other runs
+beside it on the 8 cores, three crossings passed signoff's 30 minutes;
+``signoff sim crossings/crossings.toml convert --corner
+ss_cold_high,ss_passive_bcs -j 2`` ran those two alone (22:51 to 23:19
+UTC), and for tt_cold, whose transient had ended, the model's block runs
+were run on its record with the bench's own function
+(cisar.model.predict_dc_codes). The transistors' codes and the other
+figures equal those of the run of 08:06.
+
 At ss_cold_high two samples of trim_mismatch (4 and 17) found their
 operating point only through ngspice's transient fallback, after gmin
 and source stepping failed, in both runs. Their figures lie inside the
@@ -183,13 +195,13 @@ of the samples (carry).
      - 13.19
      - 8.04
      - 20.21
-   * - model_error_lsb, not a row here (LSB), extracted DAC
-     - ≤ 1 at the corners
-     - 1
-     - 2
-     - 1
+   * - model_agreement (LSB), extracted DAC, run of 2026-12-24 22:17
+     - ≤ 1
+     - 0
+     - 0
      - 0
      - 1
+     - 0
      - 0
    * - trim_code_error_steps, not a row here, extracted DAC (run of 3e6447a)
      - ±2 with mismatch
@@ -291,11 +303,12 @@ of the samples (carry).
 On the extracted DAC the converter reached trim code 33 and settled
 all 68 comparator decisions to a rail at every crossing, and the
 trip-point probes found that code within 0.18 to 0.51 steps of the one
-that the offset at code 32 implies. The model's codes were within 1 LSB
-of the transistors' at every crossing but ff_hot_low, where it gave 48
-and 977 against 49 and 975 at the ends of the scale: 2 LSB. The model
-has no term for that gain difference yet, and model_agreement binds it
-only at tt, ss and ff. analog_power is largest at ff_passive_wcs,
+that the offset at code 32 implies. model_agreement binds the model's
+codes at every crossing. With the strobe's offset by DAC state and the
+trip point of the held DAC (note "Model codes 2 LSB off at ff, 1.08 V,
+125 C"), the model gave the transistors' codes at five crossings,
+ff_hot_low among them, and missed one code by 1 LSB at tt_hot (974
+against 975). analog_power is largest at ff_passive_wcs,
 20.21 uW against the limit of 30 uW (19.44 uW on the schematic DAC,
 whose drawn bottom-plate routes add switching charge). The parked
 current on the extracted DAC reads as on the schematic DAC to the

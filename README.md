@@ -102,9 +102,11 @@ typical and the gain error with it, brings the bridge weight error from
 -0.83 to -0.19 % and the model's DNL from 0.41 to 0.33 LSB, and lowers
 its SNDR by 0.6 to 0.8 dB (the datasheet's section 4 gives the whole
 comparison). Every row is met at the six corner crossings
-(doc/crossings.rst), where the model's codes differ from the
-transistors' by 2 LSB at ff_hot_low, a crossing that model_agreement
-does not bind.
+(doc/crossings.rst), model_agreement among them: the model gives the
+transistors' codes at ff_hot_low (ff, 1.08 V, 125 C), which it had
+missed by 2 LSB before it took the strobe's offset by DAC state (note
+"Model codes 2 LSB off at ff, 1.08 V, 125 C"), and is within 1 LSB at
+the others.
 
 ## 3. Use
 
