@@ -356,7 +356,9 @@ def write(signoff, output):
         "The DAC half is drawn and every bench that holds it simulates its extraction. The "
         "following table sets its figures against those of its schematic with estimated plate "
         "and wire loads (the clean-clone CI run of commit 0724252, doc/dac_schematic.csv). The "
-        "comparator is extracted in both.",
+        "comparator is extracted in both. The schematic's model rows come from the model before "
+        "it took the strobe's offset by DAC state and the trip point of the held DAC, so their "
+        "DNL, INL, SNDR and ENOB differ by that term as well as by the drawn half.",
         "",
         *dac_comparison(signoff),
         "",

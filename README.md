@@ -47,7 +47,7 @@ the converter, DAC and power rows both, beside the schematics of the
 other blocks. SNDR, ENOB, DNL and INL come from the model fitted to each
 corner's block runs on the same extractions, and the logic and flow
 rows from the RTL and the routed controller. Each was printed by the
-clean-clone CI run of `.ci/run` on 2026-12-24 (commit 2943d22) by
+clean-clone CI run of `.ci/run` on 2026-12-25 (commit 35d1f2c) by
 `signoff run signoff/cisar.toml` (SIGNOFF PASS) from the bench named in
 the last column, and dac_top_plate_parasitic and dac_bridge_weight by
 `signoff run signoff/cdac_half.toml` (SIGNOFF PASS). The datasheet
@@ -60,9 +60,9 @@ the last column, and dac_top_plate_parasitic and dac_bridge_weight by
 | midscale_error | ±2 LSB | 0.00 LSB | 0.00 LSB | 0.00 LSB | convert |
 | midscale_error_mismatch, dc_linearity_mismatch, 2 samples | ±2 LSB, ≤ 3 LSB | | 0.00, 0.40 LSB | 0.00, 0.00 LSB | convert |
 | trim_code_implied (final trim code less the code implied by the trip point at code 32), 2 samples | ±2 steps | | -0.30 and +0.52 | -0.13 and -0.10 | convert |
-| model_agreement (model's codes against the transistors') | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | convert |
-| sndr_nyquist, model (stretch 58 dB) | ≥ 56 dB | 59.1 dB | 59.7 dB | 57.2 dB | model |
-| enob, dnl, inl, model, reported only | none | 9.52, 0.33, 0.57 LSB | 9.63, 0.32, 0.45 LSB | 9.21, 0.35, 0.84 LSB | model |
+| model_agreement (model's codes against the transistors') | ≤ 1 LSB | 1 LSB | 1 LSB | 0 LSB | convert |
+| sndr_nyquist, model (stretch 58 dB) | ≥ 56 dB | 59.0 dB | 59.7 dB | 57.0 dB | model |
+| enob, dnl, inl, model, reported only | none | 9.51, 0.46, 0.65 LSB | 9.63, 0.37, 0.47 LSB | 9.18, 0.47, 0.88 LSB | model |
 | gain_error, reported only | none | 3.26 % | 2.90 % | 3.57 % | convert |
 | wake_to_first_code | ≤ 4 us | 2.84 us | 2.84 us | 2.84 us | convert |
 | analog_power, at tt | ≤ 30 uW | 11.90 uW | | | convert |
@@ -89,7 +89,8 @@ the last column, and dac_top_plate_parasitic and dac_bridge_weight by
 The nominal converter trims its drawn comparator to code 33 at every
 corner and gives 50, 281, 512, 744 and 975 at typical for the centres
 of codes 64, 288, 512, 736 and 960. The model gives the same codes but
-two at typical (743 and 974), and differs by one code at ss and at ff.
+one at typical (743) and one at ss (742 against 743), and the same codes
+at ff.
 The mismatch samples of convert reached trim codes 44 and 32 at ss and
 39 and 32 at ff, each within 0.53 steps of the code that its trip point
 at code 32 implies; a search held at code 32 misses that row by 4 to
@@ -100,8 +101,9 @@ comparator 3588 um²; the routed controller holds 396 cells in
 half raises the top-plate parasitic from 3.26 to 3.51 % of Ctot at
 typical and the gain error with it, brings the bridge weight error from
 -0.83 to -0.19 % and the model's DNL from 0.41 to 0.33 LSB, and lowers
-its SNDR by 0.6 to 0.8 dB (the datasheet's section 4 gives the whole
-comparison). Every row is met at the six corner crossings
+its SNDR by 0.6 to 0.8 dB, with the model as it was before it took the
+strobe's offset by DAC state (CI run of 2943d22; the datasheet's section
+4 gives the whole comparison). Every row is met at the six corner crossings
 (doc/crossings.rst), model_agreement among them: the model gives the
 transistors' codes at ff_hot_low (ff, 1.08 V, 125 C), which it had
 missed by 2 LSB before it took the strobe's offset by DAC state (note
@@ -117,9 +119,10 @@ make convert            # the whole converter at tt, 1.2 V, 27 C: five codes, th
 make test               # what CI runs: pytest, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make convert` takes about 11 minutes of CPU: in the CI run of commit
-2943d22 its transient at tt took 557 s and the model's block runs 108 s
-more, with eight runs side by side. `make convert CORNER=ss VDD=1.08
+`make convert` takes 11 to 26 minutes of CPU, as the machine runs: in
+the CI run of commit 2943d22 its transient at tt took 557 s and the
+model's block runs 108 s more; in that of 35d1f2c 1091 s and 482 s, the
+new kick run the longest at 238 s, with eight runs side by side. `make convert CORNER=ss VDD=1.08
 TEMP=-40` runs another corner.
 The other targets are listed in the following table.
 
@@ -151,11 +154,21 @@ dac_top_plate_parasitic on each cell alone.
 
 `.ci/run` installs what is missing, builds, and runs `make test`'s steps,
 then prints the CPU seconds of each bench and its wall time. On a clean
-clone with an empty HOME the run of commit 2943d22 ended with all three
-configurations SIGNOFF PASS in 1441 s (24 minutes 1 second) on
-8 cores: convert took 5654 s of CPU in 16 runs, calibrate 2602 s in 90,
-trim_mismatch 1021 s in 60, trim_sweep 965 s, model 715 s and
-dac_step 589 s in 6 (the DAC's configuration with its fault runs).
+clone with an empty HOME the run of commit 35d1f2c ended with all three
+configurations SIGNOFF PASS in 2787 s (46 minutes 27 seconds) on
+8 cores: convert took 11089 s of CPU in 19 runs, calibrate 4559 s in 90,
+trim_mismatch 2071 s in 60, trim_sweep 1927 s, model 1850 s in 15 and
+dac_step 1005 s in 6 (the DAC's configuration with its fault runs).
+The run of commit 2943d22 had ended in 1441 s (24 minutes 1 second),
+with convert 5654 s, calibrate 2602 s, trim_mismatch 1021 s,
+trim_sweep 965 s, model 715 s and dac_step 589 s. The benches that did
+not change took 1.7 to 2.0 times as much CPU on the day of 35d1f2c; the
+model's kick run (benches/model_kick.sp), new since 2943d22, took 225 to 358 s
+at each of tt, ss and ff, in the converter bench and in the model bench.
+Every tool's time-out is doubled to 60 minutes (patience in
+signoff/cisar.toml): the run of b33fb20, the same benches on the same
+day, failed when the converter's first mismatch sample at ss passed 30
+minutes.
 The run of commit 6066560 had taken 1869 s; the tolerances and step
 limits of four benches were then loosened where runs against tighter
 settings showed no loss (doc/notes/signoff-run-time.md).

@@ -2,7 +2,7 @@
 
 # cisar datasheet
 
-Figures of the sign-off run of 2026-12-24 at commit 2943d22 (`signoff run signoff/cisar.toml`, verdict PASS, and `signoff run signoff/comparator.toml`, verdict PASS, and `signoff run signoff/cdac_half.toml`, verdict PASS).
+Figures of the sign-off run of 2026-12-25 at commit 35d1f2c (`signoff run signoff/cisar.toml`, verdict PASS, and `signoff run signoff/comparator.toml`, verdict PASS, and `signoff run signoff/cdac_half.toml`, verdict PASS).
 
 ## 1. Description
 
@@ -60,10 +60,10 @@ The table gives each row of the specification at the typical corner (1.2 V, 27 C
 | power-down release to first valid code, calibration included, transistors (wake_to_first_code) | ≤ 4 | us | 2.84 | 2.84 | 2.84 | schematic, extracted DAC and comparator | convert |
 | largest distance of the five DC codes from their best-fit line, after calibration, transistors (dc_linearity) | ≤ 3 | LSB | 0.4 | 0.3 | 0.00 | schematic, extracted DAC and comparator | convert |
 | mid-scale code minus its ideal code, after calibration, transistors (midscale_error) | -2 to 2 | LSB | 0.00 | 0.00 | 0.00 | schematic, extracted DAC and comparator | convert |
-| SNDR with an input near Nyquist, behavioural model fitted to this corner's block runs (sndr_nyquist) | ≥ 56 | dB | 59.1 | 59.7 | 57.2 | model | model |
+| SNDR with an input near Nyquist, behavioural model fitted to this corner's block runs (sndr_nyquist) | ≥ 56 | dB | 59 | 59.7 | 57 | model | model |
 | analog supply power converting at 1 MS/s, transistors (analog_power) | ≤ 30 | uW | 11.9 |  |  | schematic, extracted DAC and comparator | convert |
 | analog supply current in power-down with the clock stopped, from a transient, transistors (powerdown_current) | ≤ 5 | uA |  |  | 2 | schematic, extracted DAC and comparator | powerdown |
-| largest difference between the model's and the transistors' five DC codes (model_agreement) | ≤ 1 | LSB | 1 | 1 | 1 | schematic, extracted DAC and comparator | convert |
+| largest difference between the model's and the transistors' five DC codes (model_agreement) | ≤ 1 | LSB | 1 | 1 | 0 | schematic, extracted DAC and comparator | convert |
 | largest code error from ideal, transistors (function_typical) | ≤ 3 | % FS | 1.46 |  |  | schematic, extracted DAC and comparator | convert |
 | largest code error from ideal, transistors (function_corners) | ≤ 3 | % FS | 1.46 | 1.27 | 1.56 | schematic, extracted DAC and comparator | convert |
 | self-checking controller bench against its reference model, every test (logic_bench) | ≤ 0 |  | 0 |  |  | RTL | logic |
@@ -74,10 +74,10 @@ The table gives each row of the specification at the typical corner (1.2 V, 27 C
 | setup_slack_fast | ≥ 0 | ns | 11.6 |  |  | routed layout | flow |
 | hold_slack_fast | ≥ 0 | ns | 0.196 |  |  | routed layout | flow |
 | estimate from .noise at the preamp's integration point, not a periodic noise analysis (comparator_noise) | ≤ 0.4 (stretch) | mV rms | 0.111 | 0.078 | 0.166 | extracted, .noise estimate | noise |
-| SNDR with an input near Nyquist, behavioural model (sndr_stretch) | ≥ 58 (stretch) | dB | 59.1 | 59.7 | 57.2 | model | model |
+| SNDR with an input near Nyquist, behavioural model (sndr_stretch) | ≥ 58 (stretch) | dB | 59 | 59.7 | 57 | model | model |
 | comparator offset at the mid trim code, magnitude (offset_before_trim) | reported | mV | 7.59 (30 samples) |  |  | schematic, extracted comparator | calibrate |
 | slope of the best-fit line against ideal, transistors (gain_error) | reported | % | 3.26 | 2.9 | 3.57 | schematic, extracted DAC and comparator | convert |
-| largest DNL, behavioural model (dnl) | reported | LSB | 0.332 | 0.317 | 0.354 | model | model |
+| largest DNL, behavioural model (dnl) | reported | LSB | 0.458 | 0.367 | 0.474 | model | model |
 | mid-scale code minus its ideal code after the wake trim, whole converter with mismatch, transistors (midscale_error_mismatch) | -2 to 2 | LSB |  | 0.00 (2 samples) | 0.00 (2 samples) | schematic, extracted DAC and comparator | convert |
 | largest distance of the five DC codes from their best-fit line, whole converter with mismatch, transistors (dc_linearity_mismatch) | ≤ 3 | LSB |  | 0.4 (2 samples) | 0.00 (2 samples) | schematic, extracted DAC and comparator | convert |
 | final trim code less the code that the trip point at code 32 implies, whole converter with mismatch, transistors (trim_code_implied) | -2 to 2 | steps |  | 0.523 (2 samples) | -0.127 (2 samples) | schematic, extracted DAC and comparator | convert |
@@ -92,31 +92,31 @@ The table gives each row of the specification at the typical corner (1.2 V, 27 C
 | comparator offset after the wake trim with 20 % margin, magnitude, extracted comparator with mismatch (offset_after_cal_margin) | ≤ 1.2 | mV | 0.676 (30 samples) | 0.367 (30 samples) | 0.928 (30 samples) | schematic, extracted comparator | calibrate |
 | strobe to valid decision for a 1 mV differential input with 20 % margin, extracted comparator (resolve_margin) | ≤ 4 | ns |  | 3.67 |  | extracted | resolve |
 | trim code that the wake search reached (trim_code_in_range) | 1 to 62 |  | 40 (30 samples) | 18 (30 samples) | 38 (30 samples) | schematic, extracted comparator | calibrate |
-| effective bits near Nyquist, behavioural model (enob) | reported | bits | 9.52 | 9.63 | 9.21 | model | model |
-| largest INL, behavioural model (inl) | reported | LSB | 0.566 | 0.446 | 0.843 | model | model |
+| effective bits near Nyquist, behavioural model (enob) | reported | bits | 9.51 | 9.63 | 9.18 | model | model |
+| largest INL, behavioural model (inl) | reported | LSB | 0.646 | 0.468 | 0.882 | model | model |
 | power drawn from vref converting at 1 MS/s, transistors (reference_power) | reported | uW | 0.75 |  |  | schematic, extracted DAC and comparator | convert |
 | standard cells of the routed controller (controller_cells) | reported |  | 396 |  |  | routed layout | flow |
 | standard-cell area of the routed controller (controller_area) | reported | um2 | 6773.2 |  |  | routed layout | flow |
 
 The comparator alone, extracted, resolves a 1 mV input in 3.67 ns at the slow corner (`signoff run signoff/comparator.toml`).
 
-The DAC half is drawn and every bench that holds it simulates its extraction. The following table sets its figures against those of its schematic with estimated plate and wire loads (the clean-clone CI run of commit 0724252, doc/dac_schematic.csv). The comparator is extracted in both.
+The DAC half is drawn and every bench that holds it simulates its extraction. The following table sets its figures against those of its schematic with estimated plate and wire loads (the clean-clone CI run of commit 0724252, doc/dac_schematic.csv). The comparator is extracted in both. The schematic's model rows come from the model before it took the strobe's offset by DAC state and the trip point of the held DAC, so their DNL, INL, SNDR and ENOB differ by that term as well as by the drawn half.
 
 | Figure | Unit | tt schematic | tt drawn | ss schematic | ss drawn | ff schematic | ff drawn |
 |---|---|---|---|---|---|---|---|
 | top-plate parasitic | % of Ctot | 3.26 | 3.51 | 2.97 | 3.21 | 3.62 | 3.88 |
 | bridge weight error | % | -0.825 | -0.193 | -0.757 | -0.0611 | -0.918 | -0.362 |
 | gain error | % | 3.04 | 3.26 | 2.68 | 2.9 | 3.35 | 3.57 |
-| DNL, model | LSB | 0.41 | 0.332 | 0.372 | 0.317 | 0.424 | 0.354 |
-| INL, model | LSB | 0.562 | 0.566 | 0.417 | 0.446 | 0.89 | 0.843 |
-| SNDR, model | dB | 59.9 | 59.1 | 60.5 | 59.7 | 57.8 | 57.2 |
-| ENOB, model | bits | 9.66 | 9.52 | 9.76 | 9.63 | 9.31 | 9.21 |
+| DNL, model | LSB | 0.41 | 0.458 | 0.372 | 0.367 | 0.424 | 0.474 |
+| INL, model | LSB | 0.562 | 0.646 | 0.417 | 0.468 | 0.89 | 0.882 |
+| SNDR, model | dB | 59.9 | 59 | 60.5 | 59.7 | 57.8 | 57 |
+| ENOB, model | bits | 9.66 | 9.51 | 9.76 | 9.63 | 9.31 | 9.18 |
 | code for the centre of 64 |  | 51 | 50 | 52 | 51 | 49 | 48 |
 | code for the centre of 288 |  | 281 | 281 | 282 | 282 | 281 | 280 |
 | code for the centre of 512 |  | 512 | 512 | 512 | 512 | 512 | 512 |
 | code for the centre of 736 |  | 743 | 744 | 742 | 743 | 744 | 744 |
 | code for the centre of 960 |  | 974 | 975 | 972 | 973 | 975 | 976 |
-| model against transistors | LSB | 1 | 1 | 1 | 1 | 1 | 1 |
+| model against transistors | LSB | 1 | 1 | 1 | 1 | 1 | 0 |
 
 The drawn half's top-plate parasitic (dac_top_plate_parasitic, at most 4 % of Ctot) is judged by `signoff run signoff/cdac_half.toml`: 3.51 % at tt, 3.21 % at ss, 3.88 % at ff.
 

@@ -51,6 +51,15 @@ the transistors' codes. Readings from the gain stage agreed with
 0.59, the state of 975 -1.68 against -1.67, that of 512 0.17 against
 0.09).
 
+With both, model_agreement at the six crossings gave 0 LSB at all but
+tt_hot (1 LSB, 974 against 975), in the crossings run of 2026-12-24
+(doc/crossings.rst). In the clean-clone CI run of 35d1f2c it gave 1, 1
+and 0 LSB at tt, ss and ff (743 against 744 at tt, 742 against 743 at
+ss), and the model bench's SNDR moved from 59.1, 59.7 and 57.2 dB to
+59.0, 59.7 and 57.0 dB and its DNL from 0.33, 0.32 and 0.35 to 0.46,
+0.37 and 0.47 LSB. The kick run took 225 to 358 s of CPU a corner in
+that run, once in the converter bench and once in the model bench.
+
 Not kept: offsets fitted from one strobe a state in a sequence of
 single-bit states, and from the transient on the plates at a fixed time
 after the strobe, which both missed the searches by up to 0.5 mV; a run
