@@ -43,11 +43,11 @@ offset a bit for the cycle it switches in and one for every later cycle
 (cisar/model.py, StrobeKick), and the trim run now prints the same
 reading at each search's last strobe, with which the model carries the
 trip point into the held DAC (held_trip). At ff_hot_low the fitted
-offsets are 0.34, 0.39, 0.31, 0.08 and 0.01 mV new and 0.69, 0.55,
-0.37 and 0.10 mV settled for bits 8 to 5 (4), the trip point moves to
+offsets are 0.34, 0.39, 0.31, 0.08 and 0.01 mV new for bits 8 to 4 and
+0.69, 0.55, 0.37 and 0.10 mV settled for bits 8 to 5, the trip point moves to
 -0.33 mV (the search in the held DAC gave -0.32 mV), and the model gives
 the transistors' codes. Readings from the gain stage agreed with
-10-strobe searches in the same state within 0.07 mV (bit 8 0.58 against
+10-strobe searches in the same state within 0.08 mV (bit 8 0.58 against
 0.59, the state of 975 -1.68 against -1.67, that of 512 0.17 against
 0.09).
 
@@ -65,4 +65,4 @@ single-bit states, and from the transient on the plates at a fixed time
 after the strobe, which both missed the searches by up to 0.5 mV; a run
 of all nine bits over three paths (534 s of CPU at ff_hot_low against
 172 s for bits 8 to 4 over two paths, whose offsets differed by under
-0.07 mV); a bias of 3 mV on every strobe, which did not shorten the run.
+0.08 mV); a bias of 3 mV on every strobe, which did not shorten the run.
