@@ -417,14 +417,14 @@ class StrobeKick:
     negative. The offsets of the bits add.
     """
 
-    def __init__(self, new, settled, residual=0.0):
+    def __init__(self, new, settled, residual=0.0, quiet=None, gain=None):
         self.new = np.asarray(new, dtype=float)
         self.settled = np.asarray(settled, dtype=float)
         self.residual = residual
         # gain stage's difference at a quiet decision with no input (V),
         # and its change with the input (V/V), in the held DAC
-        self.quiet = None
-        self.gain = None
+        self.quiet = quiet
+        self.gain = gain
 
     @staticmethod
     def design(paths):
@@ -445,7 +445,7 @@ class StrobeKick:
         return np.array(rows)
 
     @classmethod
-    def fit(cls, offsets, paths=KICK_PATHS):
+    def fit(cls, offsets, paths=KICK_PATHS, quiet=None, gain=None):
         """From the offsets (V) of decisions 1 to 5 of each path, in order.
 
         Bits 3 to 0, and bit 4 once settled, are taken to add nothing.
@@ -460,7 +460,7 @@ class StrobeKick:
         settled = np.zeros(BITS - 1)
         new[8:8 - KICK_BITS:-1] = solution[:KICK_BITS]
         settled[8:9 - KICK_BITS:-1] = solution[KICK_BITS:]
-        return cls(new, settled, residual)
+        return cls(new, settled, residual, quiet, gain)
 
 
 class Converter:
@@ -615,10 +615,7 @@ def read_kick(run):
         quiet = difference[first]
         quiets.append(quiet)
         offsets.extend((difference[first + 1:first + length] - quiet) / gain)
-    kick = StrobeKick.fit(offsets)
-    kick.quiet = float(np.mean(quiets))
-    kick.gain = float(gain)
-    return kick
+    return StrobeKick.fit(offsets, quiet=float(np.mean(quiets)), gain=float(gain))
 
 
 def held_trip(run, index, trip, kick):

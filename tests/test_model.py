@@ -186,8 +186,7 @@ def test_kick_fit_recovers_its_offsets():
 
 
 def test_held_trip_follows_the_gain_stage():
-    kick = StrobeKick(np.zeros(9), np.zeros(9))
-    kick.quiet, kick.gain = 2e-3, 10.0
+    kick = StrobeKick(np.zeros(9), np.zeros(9), quiet=2e-3, gain=10.0)
     trim = Run("model_trim", "model_trim.sp")
     # the last strobe of search 0 ran 20 uV above the trip point of -485 uV
     trim.log = "trip 0 -485.0\ntrip_gain 0 -465.0 -1287.0\n"
