@@ -43,7 +43,7 @@ The macro has the following pins.
 | vinp, vinn | input | 0 V to 0.9 V each, absolute maximum 0.95 V |
 | clk | input | 16 MHz clock, 16 cycles a conversion |
 | pd | input | power-down, high parks the analog at once |
-| rst_n | input | reset, low clears the controller |
+| rst_n | input | reset, low clears the controller. Hold rst_n low, or pd high, until vdda and vddd are within range, because the controller has no power-on reset. |
 | data[9:0] | output | code, registered with valid |
 | valid | output | high for one cycle with each new code |
 | cal_done | output | high once the wake trim has ended |
