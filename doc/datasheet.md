@@ -154,6 +154,7 @@ Each item below stands open in signoff/pending, with its reason.
 | Item | Reason |
 |---|---|
 | layout:evaluate_coupling | the clock gating devices and evaluate's Metal4 trunk sit on the a side of layout/comparator.py, so in the extraction evaluate couples 1.06 fF to latch_a against 0.40 fF to latch_b and 0.57 fF to preamp_a against 0.46 fF to preamp_b, and evaluate_b 0.87 fF to decide_a against 0.01 fF to decide_b; the nominal trip point at code 32 sits 0.23, 0.47 and 0.77 mV off zero at ss, tt and ff, which the trim takes out, and the layout is not yet balanced |
+| stretch:sndr_stretch | the model's SNDR with an input near Nyquist is 57.0 dB at ff (1.32 V, 125 C) against the stretch row's 58 dB, and 59.0 and 59.7 dB at tt and ss (clean-clone CI of 80edd75); a stretch row, which signoff prints as missed and which gates nothing; the binding sndr_nyquist row (at least 56 dB) is met at every corner |
 
 ## 9. Plots
 
